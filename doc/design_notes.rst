@@ -1,0 +1,140 @@
+Design notes
+============
+
+Failures met while building the front end, each with its cause and the fix.
+Figures are from the schematic at tt unless a corner is named.
+
+Mixer and harmonic ratios
+-------------------------
+
+**Third-harmonic ratio near -6.5 dB at 2 GHz.** The first mixer had 40 um
+switches (81 ohm at ss_cold) with the 0.8 kohm input resistors behind them, in
+the IF amplifier. ``conv`` gave h3_ratio -6.5 dB and h5_ratio -7.5 dB at 2 GHz,
+and -8.9 dB at 0.1 GHz. A dev bench with ideal virtual grounds behind the
+resistors gave the same, so the IF amplifier was not the cause. Ideal switches
+gave -9.7 dB, and 50 fF added at the switches' IF side brought -7.9 dB back.
+The switches' own junction and channel capacitance at the IF side is
+commutated between the two RF nodes every LO half period. Its charge acts like
+a sampling mixer, which converts every harmonic with equal weight and pulls the
+ratios toward 0 dB. Narrower switches helped (8 um: -9.1 dB) but cost gain.
+The fix moves the input resistors ahead of the switches, into the mixer cell,
+so the switches' IF side sits on the amplifier's summing nodes. Commutated
+capacitance there only sees the virtual ground's small swing. With 16 um
+switches ``conv`` gives -9.6 dB at 0.1 GHz.
+
+**Gain lost to the narrower switches.** Raising the switches' resistance
+relative to the 0.8 kohm input resistors cost conversion gain, so R_f went from
+8 to 10 kohm (gain 12.5) with 0.16 pF across it for the same 100 MHz pole, and
+the level-shift shunts from 11.2 to 14 kohm to keep the summing nodes at 0.35 V.
+
+Trim bank
+---------
+
+**Floating node in the half-step element.** Two unit capacitors in series, the
+obvious half step, leave a node with no DC path, and ngspice warned of a
+singular matrix. The element is now a unit capacitor over a 2.95 fF capacitor
+to vss, with the middle grounded by the round switch. Grounded, it adds
+C1^2/(C1+C2) of change, which is half a step, and the middle keeps a DC path
+through the switch. ``coverage`` reads 0.52 and 0.50 of a step at codes 0 and
+63 in range 0.
+
+**Floor of the off cells.** Each off cell still shows about 0.27 fF through its
+switch, about 37 fF for the whole bank. A replica of the bank at code 0 sits on
+the sense arm, so code 0 balances an empty sense pin (-0.1 fF in ``coverage``).
+
+**Operating point lost at ss_cold in range 1.** The range 1 cells first had a
+range switch and a bit switch in series. With the range switch on and the bit
+switch off, the node between them and the plate above it were held only by the
+on switch's gate leakage against the off switch's subthreshold current, which
+is femtoamperes at -20 C. Every other ``coverage`` point at ss_cold fell back to
+a transient operating point, and the balance points zigzagged. Each range 1
+cell now has a single switch gated by a minimum-size AND of its bit and range,
+so every off plate sits on one off drain, as in range 0. The range 1 step came
+out at 4.5 fF at tt, twice the range 0 step, where the series switches had
+given 4.0 fF.
+
+Measurement
+-----------
+
+**Windows that did not line up.** The first step measurement compared phasors
+of two windows 260 ns apart, which is not a whole number of 200 ns beats, and a
+test with a known 20 mV change read 25.5 mV. Phasors are now referred to time
+zero, so any two windows compare directly.
+
+**Aliasing of sharp edges.** Resampling the transient on a uniform grid before
+an FFT aliased the edges of the switched waveforms, and an ideal mixer read
+-9.75 dB instead of -9.54 dB for the third harmonic. The phasor is now the exact
+Fourier integral of the straight lines between the simulator's points.
+
+Simulation time
+---------------
+
+**2 GHz transients too slow.** Gear integration with reltol 1e-4 and a 5 ps
+maximum step took about 2.6 ms a point and 330 points a nanosecond, some 16
+minutes for one 260 ns run. The default trapezoidal method with reltol 1e-3
+and a step of a 25th of the drive period needs a third of the points, about 5
+minutes a run at 2 GHz.
+
+Drive and LO buffers
+--------------------
+
+**Slow predriver.** A four-stage chain gave internal edges near 100 ps at
+ss_cold and 51 to 88 ps at the bridge. Five stages with a fanout near 2 into
+the last one, and no alignment pair at the last node, gave 38 ps.
+
+**Duty moved by small resizes.** The mean delay of the two paths is set by how
+well the pass gate that replaces the first inverter matches that inverter, so
+0.2 um changes there moved the duty by 2 to 18 ps. The pass gate and first
+stage were trimmed at ss_cold and 2 GHz, and the stage 4 and 5 P/N ratios
+(2.45 and 2.5) set the remaining skew under 1.5 ps.
+
+**LO buffer sized for the wrong load, twice.** The LO buffer was first sized
+for the 40 um quad, which left it four to five times oversized after the
+switches shrank, with edges faster than needed (faster LO edges raise the
+harmonic ratios). It was scaled down for 8 um switches and then up again for
+16 um ones. Making the last stage larger gave less and less, because its own
+drain capacitance matches the quad's gates, so stage 4 doubled as well. Edges
+are now 26 ps at tt and 37 ps at ss_hot, and the buffer takes 0.85 mW at 1 GHz.
+
+**Drive power over budget.** Edges under 40 ps into about 275 fF at wcs need an
+output stage whose own gate load matches the bridge's, so the driver takes
+3.56 mW at 1 GHz against 2.4 mW planned. The total stays under 14 mW.
+
+IF amplifier
+------------
+
+**No break point for the loop gain.** R_f and the CMFB are inside the cell, and
+ngspice cannot probe inside a subcircuit from the deck. Small rsil gate
+resistors (6 ohm) at the input pair and the CMFB input are the break points of
+``ifamp_stab``, which injects across them.
+
+**Noise against stability.** A 1000 um input pair lowered the amplifier's noise
+but, with the LO stopped, its 3 pF of gate against R_f and the shunts made a
+pole near 10 MHz and left 40 deg of margin. A 600 um by 0.2 um pair and a 500
+ohm zero resistor restored the margin, at about 2.9 nV/rtHz of amplifier noise
+against 1.5 planned.
+
+**Output common mode 57 mV off.** The nominal PMOS load current was above what
+the second stage carried and the CMFB gain was too low. A load mirror ratio of
+8 and a four times wider CMFB pair left 2 mV.
+
+**Live-bias check.** A fixed current for the live state failed at ss_cold,
+where the constant-gm current is 29 % low, so ``startup`` checks gm times R of
+the bias device against 1 instead.
+
+Comparator and logic
+--------------------
+
+**Metastable latch at the operating point.** The symmetric SR latch stopped
+``.ac`` with too many iterations, so the low-pass corner is read from a step
+response in a transient.
+
+**Beat lost on an unknown LO sample.** In Icarus an x on the sampled LO at a
+beat made the edge detector x on two cycles and the beat was missed. A flag set
+by a low sample and cleared by the beat now delays the beat by a cycle instead.
+
+**at_limit at code 0.** With round high for the last strobe, code 0 flagged any
+sensor in the lower half of the first step. When the final code is 0, round now
+stays low for that strobe, so at_limit fires only beyond half a step. At code
+63 the bank has no level above 63.5, so there at_limit fires for any residual
+above the last level.

@@ -1,0 +1,30 @@
+* BILHARM front end, top level
+.subckt bilharm drv_clk lo_clk sense range t0 t1 t2 t3 t4 t5 round strobe ifp ifn comp vdd vss
+
+* drive and bridge
+xdrive drv_clk dp dn vdd vss drive_buffer
+xbridge dp dn sense ref outp outn range vdd vss bridge
+xbank ref t0 t1 t2 t3 t4 t5 round range vdd vss trim_bank
+
+* mixer and LO
+xlo lo_clk lop lon vdd vss lo_buffer
+xmixer outp outn lop lon mixp mixn vss mixer
+
+* IF amplifier and comparator
+xamp mixp mixn ifp ifn vdd vss if_amp
+xcomp ifp ifn strobe comp vdd vss comparator
+
+* estimated wire loads
+xwdp dp vss cparasitic c=15f
+xwdn dn vss cparasitic c=15f
+xwsense sense vss cparasitic c=3f
+xwref ref vss cparasitic c=3f
+xwoutp outp vss cparasitic c=5f
+xwoutn outn vss cparasitic c=5f
+xwlop lop vss cparasitic c=10f
+xwlon lon vss cparasitic c=10f
+xwmixp mixp vss cparasitic c=5f
+xwmixn mixn vss cparasitic c=5f
+xwifp ifp vss cparasitic c=10f
+xwifn ifn vss cparasitic c=10f
+.ends bilharm

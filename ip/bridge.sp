@@ -1,0 +1,42 @@
+* BILHARM double-balanced capacitive bridge
+.subckt bridge dp dn sense ref outp outn range vdd vss
+
+* drive arms, 200 fF each
+* The sensor arm is driven by dp and the reference arm by dn, so their sum at
+* outp cancels at balance. The dummy pair builds outn the same way.
+xas dp sense cap_cmim w=11.5u l=11.5u
+xar dn ref cap_cmim w=11.5u l=11.5u
+xap dp dump cap_cmim w=11.5u l=11.5u
+xan dn dumn cap_cmim w=11.5u l=11.5u
+
+* coupling to the outputs, 200 fF each
+xcs sense outp cap_cmim w=11.5u l=11.5u
+xcr ref outp cap_cmim w=11.5u l=11.5u
+xcp dump outn cap_cmim w=11.5u l=11.5u
+xcn dumn outn cap_cmim w=11.5u l=11.5u
+
+* discharge, 50 kohm to vss
+* With about 0.4 pF on each arm node this corner is near 8 MHz.
+xds sense vss vss rppd w=0.5u l=96u
+xdr ref vss vss rppd w=0.5u l=96u
+xdp dump vss vss rppd w=0.5u l=96u
+xdn dumn vss vss rppd w=0.5u l=96u
+
+* floor replica on the sense arm
+* The trim bank at code 0, cell for cell with every switch off, so the off
+* cells' floor cancels and code 0 balances an empty sense pin in both ranges.
+xfa sense fa cap_cmim w=1.25u l=1.25u m=126
+xfas fa vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=126
+xf0c sense f0 cap_cmim w=1.25u l=1.25u m=2
+xf0b f0 vss cap_cmim w=1.35u l=1.35u m=2
+xf0s f0 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
+
+* dummy loads, the reference at mid-code
+* about 110 fF in range 0, and 72 fF more on each in range 1
+xlp dump vss cap_cmim w=8.5u l=8.5u
+xln dumn vss cap_cmim w=8.5u l=8.5u
+xrp dump rp cap_cmim w=6.85u l=6.85u
+xrps rp range vss vss sg13_lv_nmos w=4u l=0.13u
+xrn dumn rn cap_cmim w=6.85u l=6.85u
+xrns rn range vss vss sg13_lv_nmos w=4u l=0.13u
+.ends bridge

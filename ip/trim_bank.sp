@@ -1,0 +1,67 @@
+* BILHARM reference trim bank
+.subckt trim_bank ref t0 t1 t2 t3 t4 t5 round range vdd vss
+
+* Unit cell: 2.54 fF cap_cmim (1.25 um square) over a 0.3 um bottom-plate
+* switch, about 0.27 fF when off. Bit k holds 2^k units, written as one
+* instance with m=2^k.
+
+* set A, every range
+xa0c ref a0 cap_cmim w=1.25u l=1.25u m=1
+xa0s a0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xa1c ref a1 cap_cmim w=1.25u l=1.25u m=2
+xa1s a1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xa2c ref a2 cap_cmim w=1.25u l=1.25u m=4
+xa2s a2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xa3c ref a3 cap_cmim w=1.25u l=1.25u m=8
+xa3s a3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xa4c ref a4 cap_cmim w=1.25u l=1.25u m=16
+xa4s a4 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xa5c ref a5 cap_cmim w=1.25u l=1.25u m=32
+xa5s a5 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u m=32
+
+* set B, range 1 only
+* Each cell has a single switch, gated by its bit and range. Two switches in
+* series left a node between them that only gate leakage and subthreshold
+* current could set, and the operating point failed at ss_cold.
+xg0 rt0 t0 range vdd vss trim_and
+xg1 rt1 t1 range vdd vss trim_and
+xg2 rt2 t2 range vdd vss trim_and
+xg3 rt3 t3 range vdd vss trim_and
+xg4 rt4 t4 range vdd vss trim_and
+xg5 rt5 t5 range vdd vss trim_and
+xb0c ref b0 cap_cmim w=1.25u l=1.25u m=1
+xb0s b0 rt0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xb1c ref b1 cap_cmim w=1.25u l=1.25u m=2
+xb1s b1 rt1 vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xb2c ref b2 cap_cmim w=1.25u l=1.25u m=4
+xb2s b2 rt2 vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xb3c ref b3 cap_cmim w=1.25u l=1.25u m=8
+xb3s b3 rt3 vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xb4c ref b4 cap_cmim w=1.25u l=1.25u m=16
+xb4s b4 rt4 vss vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xb5c ref b5 cap_cmim w=1.25u l=1.25u m=32
+xb5s b5 rt5 vss vss sg13_lv_nmos w=0.3u l=0.13u m=32
+
+* Half step. A unit cap over a 2.95 fF cap to vss adds C1^2/(C1+C2) when its
+* middle is grounded, which is half a step. The middle keeps a DC path
+* through the switch, so no node floats.
+xh0c ref h0 cap_cmim w=1.25u l=1.25u
+xh0b h0 vss cap_cmim w=1.35u l=1.35u
+xh0s h0 round vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* second half element, range 1 only
+xgh rround round range vdd vss trim_and
+xh1c ref h1 cap_cmim w=1.25u l=1.25u
+xh1b h1 vss cap_cmim w=1.35u l=1.35u
+xh1s h1 rround vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends trim_bank
+
+* range gate, a NAND and an inverter at minimum size
+.subckt trim_and out a b vdd vss
+xna nand a stack vss sg13_lv_nmos w=0.3u l=0.13u
+xnb stack b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpa nand a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpb nand b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xni out nand vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpi out nand vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends trim_and

@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from bilharm import post
+from bilharm.measure import MeasurementError
+
+
+# log rows
+
+def test_tagged_rows_reads_numbers():
+    text = "noise\nconv_window 0 6e-08\nconv_window 1 6e-08\n"
+    assert post.tagged_rows(text, "conv_window", 2) == [[0, 6e-8], [1, 6e-8]]
+
+
+def test_tagged_rows_refuses_missing_short_and_garbled():
+    with pytest.raises(MeasurementError, match="no line begins"):
+        post.tagged_rows("nothing here\n", "conv_window", 2)
+    with pytest.raises(MeasurementError, match="has 1 values"):
+        post.tagged_rows("conv_window 0\n", "conv_window", 2)
+    with pytest.raises(MeasurementError, match="not a number"):
+        post.tagged_rows("conv_window 0 six\n", "conv_window", 2)
+
+
+def test_say_refuses_nan(capsys):
+    post.say("cg1_db", 15.0)
+    assert capsys.readouterr().out == "cg1_db = 15\n"
+    with pytest.raises(MeasurementError, match="not finite"):
+        post.say("cg1_db", float("nan"))
+
+
+# coverage
+
+def coverage_log(balance, step, half, rotation=0.3):
+    lines = []
+    for code in (0, 63):
+        for rounding in (0, 1):
+            point = balance + code * step + rounding * half * step
+            for sensor in (1, 20, 40, 60, 80, 100, 120, 140, 160, 200, 240, 280, 320):
+                value = (sensor - point) * 1e-3 * np.exp(1j * rotation)
+                lines.append(f"balance_point {code} {rounding} {sensor} {value.real:.9g} {value.imag:.9g}")
+    return "\n".join(lines)
+
+
+def test_coverage_of_a_known_bank():
+    found = post.coverage(coverage_log(balance=0.5, step=2.25, half=0.5), 0)
+    assert found["code0_balance_ff"] == pytest.approx(0.5, abs=1e-6)
+    assert found["step_ff"] == pytest.approx(2.25, abs=1e-6)
+    assert found["air_margin_ff"] == pytest.approx(29.5, abs=1e-6)
+    assert found["full_margin_ff"] == pytest.approx(0.5 + 63 * 2.25 - 80, abs=1e-6)
+    assert found["half_step_ratio"] == pytest.approx([0.5, 0.5], abs=1e-6)
+
+
+def test_coverage_uses_range_ends():
+    found = post.coverage(coverage_log(balance=0.5, step=4.5, half=0.25), 1)
+    assert found["air_margin_ff"] == pytest.approx(79.5, abs=1e-6)
+    assert found["full_margin_ff"] == pytest.approx(0.5 + 63 * 4.5 - 240, abs=1e-6)
+    assert found["half_step_ratio"] == pytest.approx([0.25, 0.25], abs=1e-6)
+
+
+def test_coverage_refuses_a_missing_sweep():
+    text = "\n".join(line for line in coverage_log(0.5, 2.25, 0.5).split("\n") if not line.startswith("balance_point 63 1"))
+    with pytest.raises(MeasurementError, match="no sweep"):
+        post.coverage(text, 0)
+
+
+def test_coverage_refuses_a_reversed_bank():
+    with pytest.raises(MeasurementError, match="below code 0"):
+        post.coverage(coverage_log(balance=140, step=-2.2, half=0.5), 0)
+
+
+# search
+
+def test_rising_edges_interpolate():
+    time = np.array([0, 1, 2, 3, 4, 5.0])
+    values = np.array([0, 0, 1.2, 1.2, 0, 1.2])
+    assert post.rising_edges(time, values, 0.6) == pytest.approx([1.5, 4.5])
+
+
+def test_phase_error_at_the_peak_and_off_it():
+    frequency = 5e6
+    response = np.exp(-1j * 2 * np.pi * frequency * 40e-9)
+    # the response peaks at 40 ns and its trough at 140 ns; 10 ns is 18 deg of the beat
+    assert post.phase_error_deg(response, [40e-9, 240e-9], frequency) == pytest.approx(0, abs=1e-9)
+    assert post.phase_error_deg(response, [140e-9], frequency) == pytest.approx(0, abs=1e-9)
+    assert post.phase_error_deg(response, [50e-9], frequency) == pytest.approx(18, abs=1e-9)
+    assert post.phase_error_deg(response, [30e-9], frequency) == pytest.approx(18, abs=1e-9)
+
+
+def test_phase_error_takes_the_largest_in_either_order():
+    frequency = 5e6
+    response = np.exp(-1j * 2 * np.pi * frequency * 40e-9)
+    assert post.phase_error_deg(response, [45e-9, 60e-9], frequency) == pytest.approx(36, abs=1e-9)
+    assert post.phase_error_deg(response, [60e-9, 45e-9], frequency) == pytest.approx(36, abs=1e-9)
+
+
+def test_phase_error_refuses_no_strobe():
+    with pytest.raises(MeasurementError, match="no strobe"):
+        post.phase_error_deg(1.0, [], 5e6)
+
+
+def search_files(folder, residual_ff, step_ff=2.0, peak=40e-9, zero_mv=0.0):
+    """Waveforms of a search run: windows at 2000 and 2260 ns, the step between them, strobes at the peak."""
+    time = np.arange(0, 2500e-9, 0.1e-9)
+    omega = 2 * np.pi * 5e6
+    per_ff_if, per_ff_comp = 0.01, 0.5e-3
+    imbalance = np.where(time < 2230e-9, residual_ff, residual_ff + step_ff)
+    ifout = per_ff_if * imbalance * np.cos(omega * (time - peak))
+    compin = per_ff_comp * imbalance * np.cos(omega * (time - peak)) + zero_mv * 1e-3
+    strobe = np.where(np.mod(time - peak, 200e-9) < 30e-9, 1.2, 0.0) * (time < 1900e-9)
+    rows = "\n".join(f"{a:.12e} {b:.12e} {c:.12e} {d:.12e}" for a, b, c, d in zip(time, ifout, compin, strobe))
+    (folder / "search_0.txt").write_text("time ifout compin strobe\n" + rows + "\n")
+    return f"search_run 0 24 1 1 0\nsearch_window 0 2000e-9 2260e-9 {step_ff}\nsearch_run 2 25 1 1 0\n"
+
+
+def test_search_residual_of_both_signs(tmp_path):
+    high = post.search(tmp_path, search_files(tmp_path, residual_ff=1.0), 0, 1.2)
+    assert high["residual_signed_pct"] == pytest.approx([2.0], abs=1e-3)
+    assert high["residual_pct"] == pytest.approx([2.0], abs=1e-3)
+    low = post.search(tmp_path, search_files(tmp_path, residual_ff=-1.0), 0, 1.2)
+    assert low["residual_signed_pct"] == pytest.approx([-2.0], abs=1e-3)
+    assert low["residual_pct"] == pytest.approx([2.0], abs=1e-3)
+
+
+def test_search_comparator_figures(tmp_path):
+    found = post.search(tmp_path, search_files(tmp_path, residual_ff=0.5, zero_mv=0.1), 0, 1.2)
+    assert found["strobe_phase_error_deg"] == pytest.approx([0], abs=0.1)
+    assert found["comp_slope_mv_ff"] == pytest.approx([0.5], rel=1e-3)
+    # 0.1 mV at 0.5 mV/fF is 0.2 fF
+    assert found["comp_zero_ff"] == pytest.approx([0.2], abs=1e-3)
+    negative = post.search(tmp_path, search_files(tmp_path, residual_ff=0.5, zero_mv=-0.1), 0, 1.2)
+    assert negative["comp_zero_signed_ff"] == pytest.approx([-0.2], abs=1e-3)
+    assert negative["comp_zero_ff"] == pytest.approx([0.2], abs=1e-3)
+    assert found["conductance_code_shift"] == [1]
+
+
+def test_search_range_one_span(tmp_path):
+    found = post.search(tmp_path, search_files(tmp_path, residual_ff=1.6, step_ff=4.0), 1, 1.2)
+    assert found["residual_pct"] == pytest.approx([1.0], abs=1e-3)
+
+
+def test_search_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        post.search(tmp_path, "search_run 0 24 1 1 0\nsearch_window 0 2e-6 2.26e-6 2\n", 0, 1.2)

@@ -1,0 +1,74 @@
+# BILHARM
+
+BILHARM is the harmonic-downconversion front end of a wearable tissue-hydration
+chip on IHP SG13G2. It reads a patch permittivity sensor in a balanced
+capacitive bridge at the fundamental and the odd harmonics of one rectangular
+drive from 0.1 to 2 GHz. A passive mixer, switched by a rectangular LO 5 MHz
+above the drive, folds harmonic n of the bridge output onto an IF of n times
+5 MHz, and a StrongARM comparator drives a successive-approximation search that
+balances the bridge with a 6-bit trim bank. It runs on one 1.08 to 1.32 V supply
+with sg13_lv devices only, from -20 to 85 C.
+
+The bridge is double-balanced in anti-phase. The sensor arm is driven by dp and
+the reference arm by dn, and both couple to outp, so the driver's carrier
+cancels at balance. A dummy pair builds outn the same way, so driver skew and
+supply ripple reach both outputs alike and leave as common mode.
+
+```
+ drv_clk -> drive_buffer -dp/dn-> bridge (sensor, reference, 2 dummy arms) -outp/outn-> mixer -> if_amp -ifp/ifn-> comparator -> comp
+                                    | ref            sense (patch)              ^ lop/lon  (to ADC)        ^ strobe
+                                 trim_bank <- t[5:0], round, range          lo_buffer <- lo_clk    balance_search (SystemVerilog)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Cell | Ports | What it does |
+|---|---|---|
+| drive_buffer | clk dp dn vdd vss | Five-stage tapered inverter chains with cross-coupled pairs that align dp and dn |
+| bridge | dp dn sense ref outp outn range vdd vss | Four 200 fF arms and four 200 fF couplings, 50 kohm discharge on each arm node, dummy loads, and a replica of the trim bank's off floor on the sense arm |
+| trim_bank | ref t0 t1 t2 t3 t4 t5 round range vdd vss | Binary bank of 2.54 fF unit cells on bottom-plate switches, a second set for range 1, and half-step elements for round |
+| mixer | rfp rfn lop lon ifp ifn vss | 0.8 kohm input resistors ahead of a 16 um NMOS quad, whose IF side is the amplifier's summing nodes |
+| lo_buffer | clk lop lon vdd vss | The drive buffer's topology, sized for the quad's gates |
+| if_amp | inp inn outp outn vdd vss | Fully differential two-stage Miller amplifier, R_f 10 kohm with 0.16 pF, continuous-time CMFB, constant-gm bias with start-up |
+| comparator | inp inn clk out vdd vss | 20 kohm and 0.8 pF low-pass, StrongARM latch and SR latch |
+
+ip/bilharm.sp wires the seven cells with estimated wire loads. rtl/balance_search.sv
+is the search logic, which runs inside ngspice through d_cosim and Icarus in the
+search bench.
+
+## Use
+
+Two commands set up and check everything on a machine with the tools below:
+
+    make demo    # the front end at tt: the step and conversion benches, with their figures
+    make test    # the measurement and logic tests, then signoff run on signoff/bilharm.toml
+
+`make test` ends with signoff's verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
+which names what is not built or not met yet, with the reason.
+
+## Tools
+
+The project needs signoff (the sign-off command installed on this machine,
+`signoff help`), ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus
+Verilog 13, and Python 3 with numpy, scipy and pytest (.ci/run installs the
+Python packages from PyPI). The measurement code in bilharm/ uses numpy: each
+phasor is the exact Fourier integral of the straight lines between the
+simulator's time points, so the sharp edges of the switched waveforms alias
+nothing.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| ip/ | one SPICE subcircuit a cell, and the top cell bilharm.sp |
+| rtl/ | balance_search and its d_cosim wrapper |
+| benches/ | one ngspice deck a bench, with shared parts in benches/parts/ |
+| bilharm/ | the Python measurement code that each deck's post runs |
+| tests/ | pytest tests, Icarus benches (tests/rtl/), planted faults (tests/faults/) |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review table and design notes |
