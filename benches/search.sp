@@ -54,7 +54,7 @@ abridge_in [rst_n start lo_clk comp_out drv_clk] [rst_n_d start_d lo_d comp_d cl
 asearch [rst_n_d start_d lo_d comp_d clk_d]
 + [at_limit_d done_d strobe_d round_d t5_d t4_d t3_d t2_d t1_d t0_d] null search
 .model search d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/rtl/balance_search.vvp" "+strobe_delay=9"]
++ sim_args=["$ROOT/build/rtl/balance_search.vvp" "+strobe_delay=8"]
 
 abridge_out [at_limit_d done_d strobe_d round_d t5_d t4_d t3_d t2_d t1_d t0_d]
 + [at_limit done strobe_l round_l t5_l t4_l t3_l t2_l t1_l t0_l] dac_out
@@ -103,11 +103,16 @@ save v(ifp) v(ifn) v(xdut.xcomp.inp_f) v(xdut.xcomp.inn_f) v(strobe)
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(round) v(done) v(at_limit)
 set wr_singlescale
 set wr_vecnames
+
+* XSPICE devices cut trtol from 7 to 1 and the step with it; the analog chain
+* alone runs at 7, and the logic's events still set their own breakpoints.
+set xtrtol=7
 run
 set whole = $curplot
 setplot const
 let half = vdd_value/2
 
+echo "search_conductance 3 1"
 foreach index 1 2 3
   if $index le runs_value
     setplot $whole

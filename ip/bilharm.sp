@@ -12,7 +12,9 @@ xmixer outp outn lop lon mixp mixn vss mixer
 
 * IF amplifier and comparator
 xamp mixp mixn ifp ifn vdd vss if_amp
-xcomp ifp ifn strobe comp vdd vss comparator
+* The IF falls as the sensor grows past the reference, so the comparator
+* takes ifn on its positive input and comp stays high while the sensor is above.
+xcomp ifn ifp strobe comp vdd vss comparator
 
 * estimated wire loads
 xwdp dp vss cparasitic c=15f

@@ -109,7 +109,8 @@ def search_files(folder, residual_ff, step_ff=2.0, peak=40e-9, zero_mv=0.0):
     strobe = np.where(np.mod(time - peak, 200e-9) < 30e-9, 1.2, 0.0) * (time < 1900e-9)
     rows = "\n".join(f"{a:.12e} {b:.12e} {c:.12e} {d:.12e}" for a, b, c, d in zip(time, ifout, compin, strobe))
     (folder / "search_0.txt").write_text("time ifout compin strobe\n" + rows + "\n")
-    return f"search_run 0 24 1 1 0\nsearch_window 0 2000e-9 2260e-9 {step_ff}\nsearch_run 2 25 1 1 0\n"
+    return (f"search_conductance 2 0\nsearch_run 0 24 1 1 0\nsearch_window 0 2000e-9 2260e-9 {step_ff}\n"
+            "search_run 2 25 1 1 0\n")
 
 
 def test_search_residual_of_both_signs(tmp_path):
@@ -136,6 +137,12 @@ def test_search_comparator_figures(tmp_path):
 def test_search_range_one_span(tmp_path):
     found = post.search(tmp_path, search_files(tmp_path, residual_ff=1.6, step_ff=4.0), 1, 1.2)
     assert found["residual_pct"] == pytest.approx([1.0], abs=1e-3)
+
+
+def test_search_refuses_a_conductance_run_without_code(tmp_path):
+    text = search_files(tmp_path, residual_ff=0.5).replace("search_run 2 25 1 1 0", "")
+    with pytest.raises(MeasurementError, match="no final code"):
+        post.search(tmp_path, text, 0, 1.2)
 
 
 def test_search_refuses_a_missing_file(tmp_path):
