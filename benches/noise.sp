@@ -44,17 +44,16 @@ vshort xi.outp xi.outn dc 0 ac 1
 * bridge-side devices: driver, bridge and bank
 set bridge_nmos = ( xdrive.xtpn xdrive.xn1n xdrive.xp2n xdrive.xn2n xdrive.xp3n xdrive.xn3n
 + xdrive.xp4n xdrive.xn4n xdrive.xp5n xdrive.xn5n xdrive.xa1n xdrive.xb1n xdrive.xa2n xdrive.xb2n
-+ xdrive.xa3n xdrive.xb3n xbridge.xfas xbridge.xfbr xbridge.xfbs xbridge.xf0s xbridge.xf1r
-+ xbridge.xf1s xbridge.xrps xbridge.xrns xbank.xa0s xbank.xa1s xbank.xa2s xbank.xa3s xbank.xa4s
-+ xbank.xa5s xbank.xb0r xbank.xb0s xbank.xb1r xbank.xb1s xbank.xb2r xbank.xb2s xbank.xb3r
-+ xbank.xb3s xbank.xb4r xbank.xb4s xbank.xb5r xbank.xb5s xbank.xh0s xbank.xh1r xbank.xh1s )
++ xdrive.xa3n xdrive.xb3n xbridge.xfas xbridge.xf0s xbridge.xrps xbridge.xrns
++ xbank.xa0s xbank.xa1s xbank.xa2s xbank.xa3s xbank.xa4s xbank.xa5s
++ xbank.xb0s xbank.xb1s xbank.xb2s xbank.xb3s xbank.xb4s xbank.xb5s xbank.xh0s xbank.xh1s )
 set bridge_pmos = ( xdrive.xtpp xdrive.xn1p xdrive.xp2p xdrive.xn2p xdrive.xp3p xdrive.xn3p
 + xdrive.xp4p xdrive.xn4p xdrive.xp5p xdrive.xn5p xdrive.xa1p xdrive.xb1p xdrive.xa2p xdrive.xb2p
 + xdrive.xa3p xdrive.xb3p )
 set bridge_poly = ( xbridge.xds xbridge.xdr xbridge.xdp xbridge.xdn )
 set bridge_mim = ( xbridge.xas xbridge.xar xbridge.xap xbridge.xan xbridge.xcs xbridge.xcr
-+ xbridge.xcp xbridge.xcn xbridge.xfa xbridge.xfb xbridge.xf0c xbridge.xf0b xbridge.xf1c
-+ xbridge.xf1b xbridge.xlp xbridge.xln xbridge.xrp xbridge.xrn xbank.xa0c xbank.xa1c xbank.xa2c
++ xbridge.xcp xbridge.xcn xbridge.xfa xbridge.xf0c xbridge.xf0b
++ xbridge.xlp xbridge.xln xbridge.xrp xbridge.xrn xbank.xa0c xbank.xa1c xbank.xa2c
 + xbank.xa3c xbank.xa4c xbank.xa5c xbank.xb0c xbank.xb1c xbank.xb2c xbank.xb3c xbank.xb4c
 + xbank.xb5c xbank.xh0c xbank.xh0b xbank.xh1c xbank.xh1b )
 

@@ -54,7 +54,7 @@ abridge_in [rst_n start lo_clk comp_out drv_clk] [rst_n_d start_d lo_d comp_d cl
 asearch [rst_n_d start_d lo_d comp_d clk_d]
 + [at_limit_d done_d strobe_d round_d t5_d t4_d t3_d t2_d t1_d t0_d] null search
 .model search d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/rtl/balance_search.vvp" "+strobe_delay=8"]
++ sim_args=["$ROOT/build/rtl/balance_search.vvp" "+strobe_delay=9"]
 
 abridge_out [at_limit_d done_d strobe_d round_d t5_d t4_d t3_d t2_d t1_d t0_d]
 + [at_limit done strobe_l round_l t5_l t4_l t3_l t2_l t1_l t0_l] dac_out
@@ -96,7 +96,7 @@ cadcp ifp 0 200f
 cadcn ifn 0 200f
 xbcomp comp_out comp vddd 0 sg13g2_buf_2
 
-.tran 50p {tstop} 0 50p
+.tran 50p {tstop} 0 0.5n
 
 .control
 save v(ifp) v(ifn) v(xdut.xcomp.inp_f) v(xdut.xcomp.inn_f) v(strobe)

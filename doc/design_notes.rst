@@ -133,6 +133,40 @@ response in a transient.
 beat made the edge detector x on two cycles and the beat was missed. A flag set
 by a low sample and cleared by the beat now delays the beat by a cycle instead.
 
+**Comparator inputs the wrong way round.** The first whole-chain search ran to
+code 63 with at_limit set, because the comparator's input at the strobe fell by
+0.37 mV/fF as the sensor grew. The IF's sign at the strobe follows the mixer and
+the strobe's phase, so the top cell now takes ifn on the comparator's positive
+input, and comp is high while the sensor is above the reference.
+
+**The logic cannot be restarted.** After ``reset`` the Icarus process behind
+d_cosim refused to run again, so the search bench runs its three searches as
+segments of one transient, each opened by a reset and a new start.
+
+**XSPICE tightens the step.** The event-driven devices cut trtol from 7 to 1,
+and the first search run hit the 30-minute limit. ``set xtrtol=7`` restores it
+for the analog part. A run of three searches still takes about 26 CPU minutes.
+
+**Strobe 29 deg late.** With the strobe 12 half cycles after the registered
+beat, it landed 16 ns past the capacitive peak at the comparator's input. Nine
+half cycles put run 1 within 2 deg, but run 2, with the LO half a drive cycle
+later, is detected one half cycle later again, so eight half cycles split the
+difference (about -8 and +2 deg expected at tt).
+
+**Strobe 10.2 deg off at the slow corners.** With eight half cycles the
+search's run with the LO on the drive edges read -8.3 deg at tt and -10.2 deg
+at ss_cold, while the run with the LO half a drive cycle later read 0.1 to
+2.6 deg. The two runs sit 9 deg apart, because the beat is found on a 10 ns
+clock, so no half-cycle count centres them. The comparator's low-pass went
+from 10.2 to 8.4 MHz, which adds about 4.7 deg of lag at 5 MHz, and the strobe
+moved to nine half cycles.
+
+**Noise deck left behind by a bank change.** The ``noise`` deck sums the bridge
+side's contributions device by device, and still named the series range
+switches after the bank moved to single switches. Every run stopped on the
+missing vectors, as the deck is written to, and the lists were brought up to
+date.
+
 **at_limit at code 0.** With round high for the last strobe, code 0 flagged any
 sensor in the lower half of the first step. When the final code is 0, round now
 stays low for that strobe, so at_limit fires only beyond half a step. At code

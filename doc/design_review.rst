@@ -53,15 +53,18 @@ First reading
      - major
      - An rppd and cap_cmim low-pass near 10 MHz at the comparator inputs
        (10.2 MHz at tt), its lag counted in the strobe delay.
-     - ``search`` prints the comparator's input slope in mV/fF. The model-level
-       search with injected noise is not run yet.
+     - ``search`` prints the comparator's input slope in mV/fF (row
+       ``comp_slope``). It reads 0.24 to 0.48 mV/fF, under 0.35 in range 1 and at
+       ff_cold in range 0, and stands in ``signoff/pending``. The model-level search with injected
+       noise is not run yet.
    * - DR5
      - The range 0 residual budget does not close with each block at its own
        limit (2.12 fF against 2.0 fF).
      - major
      - Bank DNL under 0.05 step and a zero-imbalance input under 0.1 fF.
-     - ``search`` prints the zero-imbalance value in fF. The bank's DNL is not
-       printed yet.
+     - ``search`` prints the zero-imbalance value in fF (row ``comp_zero``),
+       which reads 0.002 to 1.08 fF and stands in ``signoff/pending``. The
+       bank's DNL is not printed yet.
    * - DR6
      - Offsets are invisible to the residual row, which runs without mismatch.
      - major
@@ -93,7 +96,9 @@ First reading
      - major
      - Start from the operating point, read mismatch at the bridge output over
        a few drive periods with the mixer held, time each bench.
-     - ``.ci/run`` prints signoff's wall time and each bench's run times.
+     - ``.ci/run`` prints signoff's wall time and each bench's run times. One
+       run took 58 minutes, over the 30-minute aim, and stands in
+       ``signoff/pending``.
    * - DR11
      - at_limit is wrong at both ends of the bank.
      - minor
@@ -132,7 +137,8 @@ Second reading
      - major
      - Strobe in half clock cycles (a negative-edge flop for the odd half).
      - ``search`` prints the strobe phase error for two LO start phases half a
-       drive cycle apart.
+       drive cycle apart (row ``strobe_phase``). The two phases land about
+       9 deg apart, so the comparator's low-pass lag was set to centre them.
    * - DR15
      - One half-step element adds only a quarter step in range 1.
      - major

@@ -22,7 +22,43 @@ supply ripple reach both outputs alike and leave as common mode.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) at the four
+corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C),
+ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), in both ranges. Run A is
+`signoff run signoff/bilharm.toml` on commit e6f1f01. Run B is `signoff sim`
+of the search, noise, ifamp_stab and startup benches at all four corners after
+the comparator's low-pass moved to 8.4 MHz and the strobe to nine half cycles,
+the commit after e6f1f01. Noise is an estimate from two .noise runs.
+
+| Row | Limit | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| Conversion gain, bridge to IF, fundamental | at least 12 dB | 15.35 dB | ss_cold, 0.1 GHz, range 0 | A | met |
+| Third to fundamental ratio | -13 to -9 dB | -9.25 dB | ss_cold, 2 GHz, range 1 | A | met |
+| Fifth to fundamental ratio (stretch) | -19 to -14 dB | -15.39 dB | tt, 2 GHz, range 1 | A | met |
+| Residual after the search | at most 4 % | 2.84 % | ss_cold, range 0 | B | met |
+| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 1.26 fF | ss_cold, range 1 | A | met |
+| Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.92 nV/rtHz | ss_hot, range 1 | B | met |
+| Power, 1 GHz drive | at most 14 mW | 9.76 mW | tt, range 1 | A | met |
+| IF change for a sensor step, tt | at least 50 mV | 131.1 mV | tt, range 0 | A | met |
+| IF change for a sensor step | at least 50 mV | 108.5 mV | ss_cold, range 0 | A | met |
+| Differential phase margin | at least 60 deg | 63.7 deg | ff_cold | B | met |
+| Common-mode phase margin | at least 45 deg | 53.0 deg | ff_cold | B | met |
+| Bias after supply ramps | 0.9 to 1.1 | 1.000 | every corner | B | met |
+| Output common mode after ramps | 0.9 to 1.1 of vdd/2 | 0.981 | ss_cold | B | met |
+| Unknown logic outputs after reset | 0 | 0 | Icarus | A | met |
+| Code 0 below air | at least 6 fF | 30.1 fF | ff_cold, range 0 | A | met |
+| Code 63 above full scale | at least 6 fF | 16.4 fF | ff_cold, range 1 | A | met |
+| Half step, share of a step | 0.45 to 0.55 | 0.464 | ss_cold, range 1 | A | met |
+| Strobe from the capacitive peak | at most 10 deg | 9.46 deg | ff_cold, range 1 | B | met |
+| Code shift for 1 uS of sensor loss | at most 1 | 1 | tt, range 0 | B | met |
+| Comparator input slope | at least 0.35 mV/fF | 0.242 mV/fF | ff_cold, range 1 | B | missed, pending |
+| Comparator input at balance | at most 0.1 fF | 1.08 fF | ss_cold, range 1 | B | missed, pending |
+| Model against transistors, Debye fit, logic bench, flow | | | | | not built, pending |
+
+The rows on the output common mode, the trim bank's reach and half step, the
+strobe, the conductance shift and the comparator's input are the design's own,
+from the design review (doc/design_review.rst). signoff/pending lists every
+row and part still open, with its reason.
 
 ## Blocks
 
@@ -56,10 +92,11 @@ which names what is not built or not met yet, with the reason.
 The project needs signoff (the sign-off command installed on this machine,
 `signoff help`), ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus
 Verilog 13, and Python 3 with numpy, scipy and pytest (.ci/run installs the
-Python packages from PyPI). The measurement code in bilharm/ uses numpy: each
-phasor is the exact Fourier integral of the straight lines between the
-simulator's time points, so the sharp edges of the switched waveforms alias
-nothing.
+Python packages from PyPI). The measurement code in bilharm/ uses numpy alone,
+and scipy is not used yet. Each coherent 200 ns spectrum line is the exact
+Fourier integral of the straight lines between the simulator's time points,
+which equals the FFT bin of that waveform, and the sharp edges of the switched
+waveforms alias nothing.
 
 ## Layout of the repository
 
