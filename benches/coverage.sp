@@ -29,13 +29,17 @@ xbridge dp dn sense ref outp outn rng vdd 0 bridge
 xbank ref t0 t1 t2 t3 t4 t5 round rng vdd 0 trim_bank
 csensor sense 0 10f
 
-* next stage: mixer held in the lop phase, IF amplifier and its loads
+* next stage: mixer held in the lop phase, IF amplifier, the ADC and the comparator
 vlop lop 0 {vdd}
 vlon lon 0 0
 xmixer outp outn lop lon mixp mixn 0 mixer
 xamp mixp mixn ifp ifn vdd 0 if_amp
 cadcp ifp 0 200f
 cadcn ifn 0 200f
+vstrobe strobe_in 0 0
+xbstrobe strobe strobe_in vdd 0 sg13g2_buf_2
+xcomp ifn ifp strobe comp vdd 0 comparator
+xbcomp comp_out comp vdd 0 sg13g2_buf_2
 
 
 .control

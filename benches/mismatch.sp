@@ -32,7 +32,7 @@ xwdn dn 0 cparasitic c=15f
 xwsense sense 0 cparasitic c=3f
 xwref ref 0 cparasitic c=3f
 
-* load: mixer held in the lop phase, IF amplifier
+* load: mixer held in the lop phase, IF amplifier, the ADC and the comparator
 vlop lop_in 0 {vdd}
 vlon lon_in 0 0
 xblop lop lop_in vddd 0 sg13g2_buf_2
@@ -41,6 +41,10 @@ xmixer outp outn lop lon mixp mixn 0 mixer
 xamp mixp mixn ifp ifn vdd 0 if_amp
 cadcp ifp 0 200f
 cadcn ifn 0 200f
+vstrobe strobe_in 0 0
+xbstrobe strobe strobe_in vddd 0 sg13g2_buf_2
+xcomp ifn ifp strobe comp vdd 0 comparator
+xbcomp comp_out comp vddd 0 sg13g2_buf_2
 
 .tran 20p 24n 0 20p
 

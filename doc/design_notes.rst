@@ -2,7 +2,9 @@ Design notes
 ============
 
 Failures met while building the front end, each with its cause and the fix.
-Figures are from the schematic at tt unless a corner is named.
+The figures come from ``signoff sim`` runs of the named bench on the schematic,
+at tt unless a corner is named, made while the design changed. The scratch
+decks behind the dev-bench figures are not kept.
 
 Mixer and harmonic ratios
 -------------------------

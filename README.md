@@ -28,7 +28,7 @@ ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), in both ranges. Run A is
 `signoff run signoff/bilharm.toml` on commit e6f1f01. Run B is `signoff sim`
 of the search, noise, ifamp_stab and startup benches at all four corners after
 the comparator's low-pass moved to 8.4 MHz and the strobe to nine half cycles,
-the commit after e6f1f01. Noise is an estimate from two .noise runs.
+on the circuits of commit 7a51897. Noise is an estimate from two .noise runs.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
