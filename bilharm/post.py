@@ -6,7 +6,6 @@ folder and the row's parameters come from signoff's SIGNOFF_* variables.
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 

@@ -23,8 +23,9 @@ xdp dump vss vss rppd w=0.5u l=96u
 xdn dumn vss vss rppd w=0.5u l=96u
 
 * floor replica on the sense arm
-* The trim bank at code 0, cell for cell with every switch off, so the off
-* cells' floor cancels and code 0 balances an empty sense pin in both ranges.
+* The trim bank at code 0: its 126 unit cells and two half elements, every
+* switch off, so the off floor cancels and code 0 balances an empty sense pin
+* in both ranges.
 xfa sense fa cap_cmim w=1.25u l=1.25u m=126
 xfas fa vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=126
 xf0c sense f0 cap_cmim w=1.25u l=1.25u m=2
