@@ -25,7 +25,7 @@ test: pytest signoff
 
 demo: rtl
 	$(SIGNOFF) sim $(CONFIG) step --corner tt
-	$(SIGNOFF) sim $(CONFIG) conv --corner tt --at fdrive=1e8,2e9
+	$(SIGNOFF) sim $(CONFIG) conv --corner tt --at fdrive=2e9
 
 clean:
 	rm -rf build

@@ -80,7 +80,7 @@ search bench.
 
 Two commands set up and check everything on a machine with the tools below:
 
-    make demo    # the front end at tt: the step bench, and the conversion bench at 0.1 and 2 GHz
+    make demo    # the front end at tt: the step bench, and the conversion bench at 2 GHz
     make test    # the measurement and logic tests, then signoff run on signoff/bilharm.toml
 
 `make test` ends with signoff's verdict. Only SIGNOFF PASS is signed off.
