@@ -70,7 +70,7 @@ row and part still open, with its reason.
 | mixer | rfp rfn lop lon ifp ifn vss | 0.8 kohm input resistors ahead of a 16 um NMOS quad, whose IF side is the amplifier's summing nodes |
 | lo_buffer | clk lop lon vdd vss | The drive buffer's topology, sized for the quad's gates |
 | if_amp | inp inn outp outn vdd vss | Fully differential two-stage Miller amplifier, R_f 10 kohm with 0.16 pF, continuous-time CMFB, constant-gm bias with start-up |
-| comparator | inp inn clk out vdd vss | 20 kohm and 0.8 pF low-pass, StrongARM latch and SR latch |
+| comparator | inp inn clk out vdd vss | 24 kohm and 0.8 pF low-pass at 8.4 MHz, StrongARM latch and SR latch |
 
 ip/bilharm.sp wires the seven cells with estimated wire loads. rtl/balance_search.sv
 is the search logic, which runs inside ngspice through d_cosim and Icarus in the
