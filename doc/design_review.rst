@@ -96,8 +96,8 @@ First reading
      - major
      - Start from the operating point, read mismatch at the bridge output over
        a few drive periods with the mixer held, time each bench.
-     - ``.ci/run`` prints signoff's wall time and each bench's run times. One
-       run took 58 minutes, over the 30-minute aim, and stands in
+     - ``.ci/run`` prints signoff's wall time and each bench's run times. The
+       last run took 43 minutes, over the 30-minute aim, and stands in
        ``signoff/pending``.
    * - DR11
      - at_limit is wrong at both ends of the bank.

@@ -24,36 +24,35 @@ supply ripple reach both outputs alike and leave as common mode.
 
 Every figure below comes from the schematic (no block is drawn yet) at the four
 corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C),
-ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), in both ranges. Run A is
-`signoff run signoff/bilharm.toml` on commit e6f1f01. Run B is `signoff sim`
-of the search, noise, ifamp_stab and startup benches at all four corners after
-the comparator's low-pass moved to 8.4 MHz and the strobe to nine half cycles,
-on the circuits of commit 7a51897. Noise is an estimate from two .noise runs.
+ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), in both ranges. They are from
+one `.ci/run` (`make test`, with `signoff run signoff/bilharm.toml`) on commit
+ccde252, in a clean clone, which ended SIGNOFF OPEN after 43 minutes on 8
+cores. Noise is an estimate from two .noise runs.
 
-| Row | Limit | Worst | Where | Run | Status |
-|---|---|---|---|---|---|
-| Conversion gain, bridge to IF, fundamental | at least 12 dB | 15.35 dB | ss_cold, 0.1 GHz, range 0 | A | met |
-| Third to fundamental ratio | -13 to -9 dB | -9.25 dB | ss_cold, 2 GHz, range 1 | A | met |
-| Fifth to fundamental ratio (stretch) | -19 to -14 dB | -15.39 dB | tt, 2 GHz, range 1 | A | met |
-| Residual after the search | at most 4 % | 2.84 % | ss_cold, range 0 | B | met |
-| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 1.26 fF | ss_cold, range 1 | A | met |
-| Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.92 nV/rtHz | ss_hot, range 1 | B | met |
-| Power, 1 GHz drive | at most 14 mW | 9.76 mW | tt, range 1 | A | met |
-| IF change for a sensor step, tt | at least 50 mV | 131.1 mV | tt, range 0 | A | met |
-| IF change for a sensor step | at least 50 mV | 108.5 mV | ss_cold, range 0 | A | met |
-| Differential phase margin | at least 60 deg | 63.7 deg | ff_cold | B | met |
-| Common-mode phase margin | at least 45 deg | 53.0 deg | ff_cold | B | met |
-| Bias after supply ramps | 0.9 to 1.1 | 1.000 | every corner | B | met |
-| Output common mode after ramps | 0.9 to 1.1 of vdd/2 | 0.981 | ss_cold | B | met |
-| Unknown logic outputs after reset | 0 | 0 | Icarus | A | met |
-| Code 0 below air | at least 6 fF | 30.1 fF | ff_cold, range 0 | A | met |
-| Code 63 above full scale | at least 6 fF | 16.4 fF | ff_cold, range 1 | A | met |
-| Half step, share of a step | 0.45 to 0.55 | 0.464 | ss_cold, range 1 | A | met |
-| Strobe from the capacitive peak | at most 10 deg | 9.46 deg | ff_cold, range 1 | B | met |
-| Code shift for 1 uS of sensor loss | at most 1 | 1 | tt, range 0 | B | met |
-| Comparator input slope | at least 0.35 mV/fF | 0.242 mV/fF | ff_cold, range 1 | B | missed, pending |
-| Comparator input at balance | at most 0.1 fF | 1.08 fF | ss_cold, range 1 | B | missed, pending |
-| Model against transistors, Debye fit, logic bench, flow | | | | | not built, pending |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Conversion gain, bridge to IF, fundamental | at least 12 dB | 15.35 dB | ss_cold, 0.1 GHz, range 0 | met |
+| Third to fundamental ratio | -13 to -9 dB | -9.24 dB | ss_cold, 2 GHz, range 1 | met |
+| Fifth to fundamental ratio (stretch, tt) | -19 to -14 dB | -15.41 dB | tt, 2 GHz | met |
+| Residual after the search | at most 4 % | 2.84 % | ss_cold, range 0 | met |
+| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 1.26 fF | ss_cold, range 1 | met |
+| Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.92 nV/rtHz | ss_hot, range 1 | met |
+| Power, 1 GHz drive | at most 14 mW | 9.76 mW | tt, range 1 | met |
+| IF change for a sensor step, tt | at least 50 mV | 131.1 mV | tt, range 0 | met |
+| IF change for a sensor step | at least 50 mV | 108.4 mV | ss_cold, range 0 | met |
+| Differential phase margin | at least 60 deg | 63.7 deg | ff_cold | met |
+| Common-mode phase margin | at least 45 deg | 53.0 deg | ff_cold | met |
+| Bias after supply ramps | 0.9 to 1.1 | 1.000 | every corner | met |
+| Output common mode after ramps | 0.9 to 1.1 of vdd/2 | 0.981 to 1.021 | ss_cold, ff_cold | met |
+| Unknown logic outputs after reset | 0 | 0 | Icarus | met |
+| Code 0 below air | at least 6 fF | 30.1 fF | ff_cold, range 0 | met |
+| Code 63 above full scale | at least 6 fF | 16.4 fF | ff_cold, range 1 | met |
+| Half step, share of a step | 0.45 to 0.55 | 0.464 | ss_cold, range 1 | met |
+| Strobe from the capacitive peak | at most 10 deg | 9.46 deg | ff_cold, range 1 | met |
+| Code shift for 1 uS of sensor loss | at most 1 | 1 | tt, range 0 | met |
+| Comparator input slope | at least 0.35 mV/fF | 0.242 mV/fF | ff_cold, range 1 | missed, pending |
+| Comparator input at balance | at most 0.1 fF | 1.08 fF | ss_cold, range 1 | missed, pending |
+| Model against transistors, Debye fit, logic bench, flow | | | | not built, pending |
 
 The rows on the output common mode, the trim bank's reach and half step, the
 strobe, the conductance shift and the comparator's input are the design's own,
