@@ -148,7 +148,8 @@ segments of one transient, each opened by a reset and a new start.
 **XSPICE tightens the step.** The event-driven devices cut trtol from 7 to 1,
 and the first search run hit the 30-minute limit. ``set xtrtol=7`` restores it
 for the analog part, and a maximum step of 0.5 ns in place of 50 ps took a run
-of three searches from about 26 to 17 CPU minutes with the same figures.
+of three searches from about 26 to 17 CPU minutes. Both steps gave the same
+figures at tt in range 0, the one point where both were run.
 
 **Strobe 29 deg late.** With the strobe 12 half cycles after the registered
 beat, it landed 16 ns past the capacitive peak at the comparator's input. Nine
