@@ -30,8 +30,10 @@ xbank ref t0 t1 t2 t3 t4 t5 round rng vdd 0 trim_bank
 csensor sense 0 10f
 
 * next stage: mixer held in the lop phase, IF amplifier, the ADC and the comparator
-vlop lop 0 {vdd}
-vlon lon 0 0
+vlop lop_in 0 {vdd}
+vlon lon_in 0 0
+xblop lop lop_in vdd 0 sg13g2_buf_2
+xblon lon lon_in vdd 0 sg13g2_buf_2
 xmixer outp outn lop lon mixp mixn 0 mixer
 xamp mixp mixn ifp ifn vdd 0 if_amp
 cadcp ifp 0 200f

@@ -181,11 +181,11 @@ def search(folder, text, sensor_range, vdd):
         found["comp_slope_mv_ff"].append(1e3 * abs(slope))
         found["comp_zero_signed_ff"].append(value / slope - residual)
         found["comp_zero_ff"].append(abs(value / slope - residual))
-    if "search_conductance" in text:
-        for leaky, plain in tagged_rows(text, "search_conductance", 2):
-            if int(leaky) not in codes or int(plain) not in codes:
-                raise MeasurementError(f"no final code for run {int(leaky)} or {int(plain)}")
-            found.setdefault("conductance_code_shift", []).append(abs(codes[int(leaky)] - codes[int(plain)]))
+    found["conductance_code_shift"] = []
+    for leaky, plain in tagged_rows(text, "search_conductance", 2):
+        if int(leaky) not in codes or int(plain) not in codes:
+            raise MeasurementError(f"no final code for run {int(leaky)} or {int(plain)}")
+        found["conductance_code_shift"].append(abs(codes[int(leaky)] - codes[int(plain)]))
     return found
 
 

@@ -145,6 +145,12 @@ def test_search_refuses_a_conductance_run_without_code(tmp_path):
         post.search(tmp_path, text, 0, 1.2)
 
 
+def test_search_refuses_a_log_without_the_conductance_run(tmp_path):
+    text = search_files(tmp_path, residual_ff=0.5).replace("search_conductance 2 0\n", "")
+    with pytest.raises(MeasurementError, match="no line begins with search_conductance"):
+        post.search(tmp_path, text, 0, 1.2)
+
+
 def test_search_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
-        post.search(tmp_path, "search_run 0 24 1 1 0\nsearch_window 0 2e-6 2.26e-6 2\n", 0, 1.2)
+        post.search(tmp_path, "search_conductance 0 0\nsearch_run 0 24 1 1 0\nsearch_window 0 2e-6 2.26e-6 2\n", 0, 1.2)
