@@ -4,8 +4,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bilharm.toml
 
 RTL := rtl/balance_search.sv rtl/balance_search_cosim.sv
+LAYOUT_CELLS := bridge trim_bank mixer
+KLAYOUT ?= klayout
 
-.PHONY: all rtl test pytest signoff demo clean
+.PHONY: all rtl layout test pytest signoff demo clean
 
 all: rtl
 
@@ -14,6 +16,12 @@ rtl: build/rtl/balance_search.vvp
 build/rtl/balance_search.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
