@@ -127,6 +127,65 @@ def mismatch(folder, text):
     return {"imbalance_ff": measure.residual_ff(before, change, step_ff)}
 
 
+# noise
+
+def noise(folder, text):
+    """Input-referred IF noise and decision noise, referred through the conversion measured with the clocks running.
+
+    The IF chain's output noise at 5 MHz is referred to the mixer input by the
+    measured conversion from the bridge's output at the search's drive to the 5 MHz
+    IF, and adds in power to the bridge's own noise there. The comparator's
+    integrated input noise is referred to fF by the change that a known sensor step
+    makes in the 5 MHz tone at the comparator's filtered inputs, which is the slope
+    that a strobe at the tone's peak sees.
+    """
+    (bridge_nv, if_out_nv, gain_held, comp_noise_uv), = tagged_rows(text, "noise_figures", 4)
+    (first, second, fsearch, step_ff), = tagged_rows(text, "noise_windows", 4)
+    if min(if_out_nv, gain_held, comp_noise_uv, step_ff) <= 0 or bridge_nv < 0:
+        raise MeasurementError("a noise figure, gain or step is not positive")
+    table = measure.read_table(folder / "noise_conv.txt")
+    time = measure.column(table, "time")
+    tone = abs(measure.phasor(time, measure.column(table, "bridge"), fsearch, first, WINDOW_S))
+    if tone == 0:
+        raise MeasurementError("the bridge's output carries no tone")
+    conversion = abs(measure.phasor(time, measure.column(table, "ifout"), BEAT_HZ, first, WINDOW_S)) / tone
+    change, _, _ = measure.step_change(time, measure.column(table, "compin"), BEAT_HZ, first, second, WINDOW_S)
+    if conversion == 0 or change == 0:
+        raise MeasurementError("the tone or the step does not reach the IF")
+    slope_uv = 1e6 * abs(change) / step_ff
+    ifchain_nv = if_out_nv / conversion
+    return {
+        "conversion_db": 20 * math.log10(conversion),
+        "conversion_to_ideal": conversion / (2 / math.pi * gain_held),
+        "vn_bridge_nv": bridge_nv,
+        "vn_ifchain_nv": ifchain_nv,
+        "vn_in_nv": math.hypot(bridge_nv, ifchain_nv),
+        "comp_noise_uv": comp_noise_uv,
+        "decision_slope_uv_ff": slope_uv,
+        "decision_noise_ff": comp_noise_uv / slope_uv,
+    }
+
+
+# offset
+
+def offset(text):
+    """The decision's offset, from the mixer-input voltage at which it flips, referred to fF at the strobe.
+
+    A DC voltage at the mixer input reaches the comparator's filtered inputs with the
+    held gain at DC. An imbalance of 1 fF makes the bridge's output tone, which reaches
+    them as a 5 MHz IF with 2/pi of the held gain at 5 MHz (the noise bench measures
+    that ratio with the LO running).
+    """
+    (ends, flip_uv, gain_dc, gain_if, bridge_per_ff), = tagged_rows(text, "offset_figures", 5)
+    if ends != 0:
+        raise MeasurementError("the decision does not flip within the bisection's range")
+    if min(gain_dc, gain_if, bridge_per_ff) <= 0:
+        raise MeasurementError("a gain or the bridge's output per fF is not positive")
+    at_comparator = flip_uv * 1e-6 * gain_dc
+    slope = 2 / math.pi * gain_if * bridge_per_ff
+    return {"offset_mv": 1e3 * at_comparator, "offset_ff": at_comparator / slope}
+
+
 # search
 
 def rising_edges(time, values, level):
@@ -151,9 +210,9 @@ def phase_error_deg(response, strobes, frequency):
     return float(np.max(np.minimum(folded, 180.0 - folded)))
 
 
-def search(folder, text, sensor_range, vdd):
+def search(folder, text, sensor_range, vdd, conductance=True):
     """Residual, strobe phase error, comparator slope and zero-imbalance input of each run with windows,
-    and the code that a conductance moves."""
+    and, where the bench runs one, the code that a conductance moves."""
     air, full = SENSOR_ENDS_FF[sensor_range]
     span = full - air
     codes = {int(index): int(code) for index, code, *_ in tagged_rows(text, "search_run", 5)}
@@ -181,6 +240,10 @@ def search(folder, text, sensor_range, vdd):
         found["comp_slope_mv_ff"].append(1e3 * abs(slope))
         found["comp_zero_signed_ff"].append(value / slope - residual)
         found["comp_zero_ff"].append(abs(value / slope - residual))
+    if not conductance:
+        if "search_conductance" in text:
+            raise MeasurementError("this bench runs no conductance step, but its log names one")
+        return found
     found["conductance_code_shift"] = []
     for leaky, plain in tagged_rows(text, "search_conductance", 2):
         if int(leaky) not in codes or int(plain) not in codes:
@@ -191,7 +254,7 @@ def search(folder, text, sensor_range, vdd):
 
 def main(argv):
     if len(argv) != 2:
-        raise MeasurementError("usage: python3 -m bilharm.post coverage|conv|step|search|mismatch")
+        raise MeasurementError("usage: python3 -m bilharm.post coverage|conv|step|noise|offset|search|search_shifted|mismatch")
     bench, folder = argv[1], run_folder()
     log = folder / "run.log"
     if not log.is_file():
@@ -208,11 +271,18 @@ def main(argv):
     elif bench == "step":
         for name, value in step(folder, text).items():
             say(name, value)
+    elif bench == "noise":
+        for name, value in noise(folder, text).items():
+            say(name, value)
+    elif bench == "offset":
+        for name, value in offset(text).items():
+            say(name, value)
     elif bench == "mismatch":
         for name, value in mismatch(folder, text).items():
             say(name, value)
-    elif bench == "search":
-        for name, values in search(folder, text, environment("range", int), environment("vdd")).items():
+    elif bench in ("search", "search_shifted"):
+        found = search(folder, text, environment("range", int), environment("vdd"), conductance=bench == "search")
+        for name, values in found.items():
             for value in values:
                 say(name, value)
     else:

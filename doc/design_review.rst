@@ -198,3 +198,173 @@ Cases from a later reading
      - major
      - Not built yet. A kit clock-gating cell under a static search enable.
      - Not run yet.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read cell by cell and bench by bench, and short
+single-corner runs confirmed each case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - comp_zero is the IF harmonics of a lossy, dispersive sensor at
+       balance (15, 25 and 35 MHz, 0.8 to 1.1 fF in range 1 at ss_cold),
+       which the first-order low-pass only halves; it is not an offset.
+     - major
+     - Not fixed yet. The planned demodulator (doc/decision_path.rst) was
+       reviewed before it was built and failed that review (DR27 to DR37).
+       The pending reason of ``comp_zero`` names the harmonics.
+     - ``comp_zero`` and ``comp_zero_shifted`` at every corner in both
+       ranges, with the lossy sensor. Pending.
+   * - DR23
+     - Decision noise is outside every budget: about 0.27 mV rms at the
+       comparator's filtered inputs against 0.3 to 0.6 mV/fF.
+     - major
+     - A residual budget per range (doc/decision_path.rst) and rows of the
+       design's own. Not closed yet.
+     - ``decision_noise_r0`` and ``decision_noise_r1`` from ``noise``: the
+       .noise total at the comparator's filtered inputs over 10 kHz to
+       10 GHz, over the change that a known sensor step makes there at
+       100 MHz with the clocks running, at every corner. Pending.
+   * - DR24
+     - With 0.15 fF on every unit's bottom plate, range 1 keeps 3.4 fF of
+       reach above full scale at ff_cold, and a replica drawn unlike the
+       bank would not track it.
+     - major
+     - See the trim bank notes in doc/design_notes.rst.
+     - ``coverage`` rows on the reach in both ranges at every corner, on
+       the extracted bank once drawn.
+   * - DR25
+     - start enters the search logic unsynchronised and reset has no
+       synchroniser, and the synthesised strobe's latency is not in the
+       search bench.
+     - major
+     - Not fixed yet. It belongs with the logic's flow and self-checking
+       bench, and stands in ``signoff/pending`` as ``search_logic_sync``.
+     - Not run yet.
+   * - DR26
+     - The 0.3 um bank switches make the reference lossy above 1 GHz
+       (wt 0.1 at 2 GHz at ss_cold).
+     - major
+     - See the trim bank notes in doc/design_notes.rst.
+     - ``coverage`` prints the bank's admittance against frequency and
+       code at every corner.
+
+The smaller points of the same reading are handled as follows. ``conv``'s
+stray tone with the LO running at 0.1 GHz has a row of its own,
+``lo_running_stability``. The noise estimate is referred through the
+conversion measured with the clocks running, and the ``noise`` deck now reads
+totals only, so it names no device and reads the extracted netlists alike; its
+bridge term is the whole noise at the mixer input at 1 GHz, which also holds
+the IF chain's noise seen there and so reads high (about 3 nV/rtHz against
+0.4 nV/rtHz from the bridge's own devices). ``make demo`` runs one range at tt.
+
+Review of the planned decision path
+-----------------------------------
+
+The synchronous integrating demodulator of doc/decision_path.rst was read
+before it was built, by a reviewer who had only the specification, the plan
+and the first cut. Each case was worked at the worst corner, some with small
+decks of the reviewer's own with the kit's models and sizes that the reviewer
+chose for the unbuilt cell. The plan was not built, and these cases shape the
+next one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - The StrongARM's offset was divided by the demodulator's gain twice.
+       3 mV at its input against 4 mV/fF at the capacitors is 0.75 fF sigma
+       at one beat, and the early bits decide at one beat, so near code 32
+       in range 0 the residual reaches 2.4 fF (4.8 %) at 1 sigma.
+     - blocker
+     - Early bits must average as well, or the search needs redundancy.
+     - The 30-sample offset bench and the recorded mismatch search.
+   * - DR28
+     - Nothing holds the integrating capacitors' common mode over N beats.
+       Chopper charge that leaves for the dump pair moves it 5 to 22 mV a
+       beat at ss_cold, and load mismatch settles it 150 to 310 mV (1 sigma)
+       away within 16 beats, while the StrongARM at ss_cold needs its inputs
+       above about 0.40 V to decide within 3 ns.
+     - blocker
+     - A common-mode loop on the integrating capacitors.
+     - The offset bench at the longest averaging, printing the common mode
+       at the strobe.
+   * - DR29
+     - The integrator leaks through its loads, so a 2.9 mV offset leaves
+       2.1 to 2.7 mV after one beat (0.32 to 0.52 fF), and 16 beats grow the
+       signal 6.5 times, not 16.
+     - major
+     - High-impedance loads with the common-mode loop, and the window order
+       swapped every other beat.
+     - The offset bench with the IF amplifier's offset forced to +-3 mV.
+   * - DR30
+     - Clearing to 0.55 vdd leaves the NMOS chopper and clear switches with
+       no overdrive at ss_cold (28 to 34 kohm at 0.59 V, 1.7 Mohm at
+       0.70 V); one window moved the rising capacitor 55 mV of 258 mV.
+     - major
+     - Clear to about 0.42 vdd, or complementary switches.
+     - A half-circuit bench at ss_cold printing one window's swing.
+   * - DR31
+     - Without the low-pass the capacitive peak sits 25 to 31 ns after the
+       registered beat, so the planned windows are 25 to 36 deg late and a
+       centred window would open before the beat is known.
+     - major
+     - Time the windows from the previous beat, with a wider delay field.
+     - The search bench printing the window centre against the peak.
+   * - DR32
+     - 7-cycle windows are 126 deg, not 120, and removing the low-pass
+       raises 15, 25 and 35 MHz by 1.8, 2.7 and 3.7 times against 5 MHz;
+       the harmonic bias then reaches 0.64 fF against 0.30 fF.
+     - major
+     - Keep a low-pass ahead of the transconductor and use 6.5-cycle
+       windows.
+     - ``comp_zero`` in both ranges at every corner.
+   * - DR33
+     - The decision noise a beat is 0.28 fF from the plan's own figures and
+       0.31 to 0.43 fF from the first cut's measured noise, not 0.21 fF.
+     - major
+     - Budget from the measured noise.
+     - ``decision_noise_r0`` and ``decision_noise_r1``.
+   * - DR34
+     - The budget leaves out the early bits' noise, the half step's
+       tolerance (0.036 step measured, 0.05 allowed) and the integrator's
+       leak.
+     - major
+     - Add the terms.
+     - The model-level search with offset and noise injected, and the
+       recorded sweep near the major carries.
+   * - DR35
+     - The search would take 3.7 us a segment at one beat a trial, 27 CPU
+       minutes a run of the search bench, and 118 minutes at 16 beats.
+     - major
+     - Time one run before landing. Long averaging is judged on the model.
+     - ``.ci/run`` prints each bench's time.
+   * - DR36
+     - clear is not asserted before the first trial or after an abort, so
+       bit 5 could integrate onto up to vdd of old charge.
+     - major
+     - clear from reset until the first window.
+     - An Icarus case, and a search with the capacitors started at
+       opposite rails.
+   * - DR37
+     - The common-mode loop and the bias would need stability and start-up
+       rows, and .noise cannot be taken at a switched integrator's output.
+     - minor
+     - Rows for both, and decision noise from the IF's .noise spectrum
+       weighted by the window.
+     - New rows with the cell.

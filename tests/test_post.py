@@ -154,3 +154,85 @@ def test_search_refuses_a_log_without_the_conductance_run(tmp_path):
 def test_search_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
         post.search(tmp_path, "search_conductance 0 0\nsearch_run 0 24 1 1 0\nsearch_window 0 2e-6 2.26e-6 2\n", 0, 1.2)
+
+
+def test_search_without_a_conductance_run(tmp_path):
+    text = search_files(tmp_path, residual_ff=0.5).replace("search_conductance 2 0\n", "")
+    found = post.search(tmp_path, text, 0, 1.2, conductance=False)
+    assert found["residual_pct"] == pytest.approx([1.0], abs=1e-3)
+    assert "conductance_code_shift" not in found
+
+
+def test_search_refuses_a_conductance_run_it_does_not_expect(tmp_path):
+    with pytest.raises(MeasurementError, match="runs no conductance step"):
+        post.search(tmp_path, search_files(tmp_path, residual_ff=0.5), 0, 1.2, conductance=False)
+
+
+# noise
+
+def noise_files(folder, to_if=5.0, per_ff=0.5e-3, tone=2e-3, step_ff=2.0, fsearch=100e6):
+    """The bridge's tone, its 5 MHz image at the IF, and the comparator's input stepping at 300 ns."""
+    time = np.linspace(0, 560e-9, 11201)
+    bridge = tone * np.sin(2 * np.pi * fsearch * time)
+    ifout = to_if * tone * np.cos(2 * np.pi * 5e6 * time + 0.3)
+    imbalance = np.where(time < 300e-9, 3.0, 3.0 + step_ff)
+    compin = per_ff * imbalance * np.cos(2 * np.pi * 5e6 * time - 0.2) + 1e-3
+    rows = "\n".join(f"{a:.12e} {b:.12e} {c:.12e} {d:.12e}" for a, b, c, d in zip(time, bridge, ifout, compin))
+    (folder / "noise_conv.txt").write_text("time bridge ifout compin\n" + rows + "\n")
+    return f"noise_windows 6e-08 3.6e-07 {fsearch} {step_ff}\n"
+
+
+def test_noise_refers_through_the_measured_conversion(tmp_path):
+    text = noise_files(tmp_path) + "noise_figures 3 40 8 200\n"
+    found = post.noise(tmp_path, text)
+    # 40 nV at the IF over a conversion of 5 is 8 nV, with 3 nV of bridge noise in power
+    assert found["vn_ifchain_nv"] == pytest.approx(8.0, rel=1e-3)
+    assert found["vn_in_nv"] == pytest.approx(np.hypot(3, 8), rel=1e-3)
+    assert found["conversion_db"] == pytest.approx(20 * np.log10(5), abs=1e-3)
+    assert found["conversion_to_ideal"] == pytest.approx(5 / (2 / np.pi * 8), rel=1e-3)
+    # 200 uV over 500 uV/fF is 0.4 fF
+    assert found["decision_slope_uv_ff"] == pytest.approx(500, rel=1e-3)
+    assert found["decision_noise_ff"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_noise_with_a_weaker_chain_reads_higher(tmp_path):
+    text = noise_files(tmp_path, to_if=2.5, per_ff=0.25e-3, step_ff=4.0) + "noise_figures 3 40 8 200\n"
+    found = post.noise(tmp_path, text)
+    assert found["vn_ifchain_nv"] == pytest.approx(16.0, rel=1e-3)
+    assert found["decision_noise_ff"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_noise_refuses_garbled_and_missing_input(tmp_path):
+    text = noise_files(tmp_path)
+    with pytest.raises(MeasurementError, match="no line begins with noise_figures"):
+        post.noise(tmp_path, text)
+    with pytest.raises(MeasurementError, match="not positive"):
+        post.noise(tmp_path, text + "noise_figures 3 40 0 200\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        post.noise(tmp_path, text + "noise_figures 3 40 8 nan?\n")
+    (tmp_path / "noise_conv.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        post.noise(tmp_path, text + "noise_figures 3 40 8 200\n")
+
+
+# offset
+
+def test_offset_of_a_known_flip():
+    # 100 uV at the mixer input, DC gain 12 to the comparator: 1.2 mV there.
+    # 1 fF makes 0.1 mV at the mixer input and 2/pi of 10 at 5 MHz: 0.6366 mV.
+    found = post.offset("offset_figures 0 100 12 10 1e-4\n")
+    assert found["offset_mv"] == pytest.approx(1.2, rel=1e-6)
+    assert found["offset_ff"] == pytest.approx(1.2 / (2 / np.pi), rel=1e-6)
+    negative = post.offset("offset_figures 0 -100 12 10 1e-4\n")
+    assert negative["offset_ff"] == pytest.approx(-found["offset_ff"], rel=1e-9)
+
+
+def test_offset_refuses_no_flip_and_garbled_input():
+    with pytest.raises(MeasurementError, match="does not flip"):
+        post.offset("offset_figures 1 100 12 10 1e-4\n")
+    with pytest.raises(MeasurementError, match="not positive"):
+        post.offset("offset_figures 0 100 12 0 1e-4\n")
+    with pytest.raises(MeasurementError, match="has 4 values"):
+        post.offset("offset_figures 0 100 12 10\n")
+    with pytest.raises(MeasurementError, match="no line begins"):
+        post.offset("")
