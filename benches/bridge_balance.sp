@@ -1,0 +1,39 @@
+BILHARM bridge: imbalance with equal sensor and reference, referred to sensor capacitance
+.param range=0
+.param arm_c={range > 0.5 ? 160f : 55f}
+
+vdd vdd 0 {vdd}
+vrange range_in 0 {range*vdd}
+xbrange rng range_in vdd 0 sg13g2_buf_2
+
+* anti-phase drive with the driver's output resistance
+vdp dps 0 dc 0 ac 1
+vdn dns 0 dc 0 ac 1 180
+rdp dps dp 60
+rdn dns dn 60
+
+* equal plain capacitors on the two arms, mid-range
+xdut dp dn sense ref outp outn rng vdd 0 bridge
+csense sense 0 {arm_c}
+cref ref 0 {arm_c}
+
+* the mixer's input resistance as the load
+rloadp outp 0 1k
+rloadn outn 0 1k
+
+.control
+ac lin 1 1e9 1e9
+let balanced = v(outp) - v(outn)
+let balanced_re = real(balanced)
+let balanced_im = imag(balanced)
+set balanced_re_value = "$&balanced_re"
+set balanced_im_value = "$&balanced_im"
+let stepped = @csense[capacitance] + 1e-15
+alter csense capacitance = $&stepped
+ac lin 1 1e9 1e9
+let balanced = $balanced_re_value + j($balanced_im_value)
+let change = v(outp) - v(outn) - balanced
+let imbalance = mag(balanced / change)
+echo "imbalance_ff = $&imbalance"
+.endc
+.end
