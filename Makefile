@@ -7,7 +7,7 @@ RTL := rtl/balance_search.sv rtl/balance_search_cosim.sv
 LAYOUT_CELLS := bridge trim_bank mixer
 KLAYOUT ?= klayout
 
-.PHONY: all rtl layout test pytest signoff demo clean
+.PHONY: all rtl layout layout-png test pytest signoff demo clean
 
 all: rtl
 
@@ -22,6 +22,11 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py -rd input=$< -rd output=$@
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests

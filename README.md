@@ -75,6 +75,21 @@ ip/bilharm.sp wires the seven cells with estimated wire loads. rtl/balance_searc
 is the search logic, which runs inside ngspice through d_cosim and Icarus in the
 search bench.
 
+## Drawn cells
+
+The bridge and the mixer are drawn by klayout.db scripts in layout/ with the
+kit's PCells, built by `make layout`. Each has a kind analog configuration with
+the same four corners, whose row runs on the Magic extraction.
+
+| Cell | Size | Configuration | Row | Limit | Worst, extracted |
+|---|---|---|---|---|---|
+| bridge | 109.0 x 182.7 um | signoff/bridge.toml | imbalance with equal sensor and reference, referred to sensor capacitance | at most 0.1 fF | 0.054 fF, ff_cold, range 1 |
+| mixer | 10.3 x 72.9 um | signoff/mixer.toml | difference between the two LO phases' rf-to-if resistance, wiring included | at most 2 ohm | 0.007 ohm, ss_hot |
+
+signoff/bilharm.toml still simulates both cells as schematics with estimated
+wire loads. `make layout-png` draws doc/bridge_layout.png and
+doc/mixer_layout.png from the built GDS.
+
 ## Use
 
 Two commands set up and check everything on a machine with the tools below:
@@ -107,4 +122,5 @@ waveforms alias nothing.
 | bilharm/ | the Python measurement code that each deck's post runs |
 | tests/ | pytest tests, Icarus benches (tests/rtl/), planted faults (tests/faults/) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| layout/ | one klayout.db script a drawn cell, and the PNG plotter |
+| doc/ | design review table, design notes and layout pictures |
