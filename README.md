@@ -22,9 +22,10 @@ supply ripple reach both outputs alike and leave as common mode.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the four
-corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C),
-ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), in both ranges. They are from
+Every figure below comes from the schematic (signoff/bilharm.toml simulates
+every block as one) at the four corners of the specification: tt (1.2 V,
+27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V,
+-20 C), in both ranges. They are from
 one `.ci/run` (`make test`, with `signoff run signoff/bilharm.toml`) on commit
 ccde252, in a clean clone, which ended SIGNOFF OPEN after 43 minutes on 8
 cores. Noise is an estimate from two .noise runs.
