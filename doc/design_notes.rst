@@ -206,10 +206,15 @@ equal. It is judged with wire resistance extracted.
 in the middle gap, and a crossing cannot be mirror-symmetric. The first
 crossing took ref down to Metal2 for 3.8 um, and ``bridge_balance`` read 0.107
 to 0.131 fF on the extraction at the four corners against 0.1 fF, with 0.20 fF
-more from ref to vss than from sense. Ref now hops over sense on Metal4 for
-2.2 um, which leaves 0.010 fF between them and 0.037 to 0.054 fF in the row.
-The same hop on the dummy arms' crossing leaves dumn 0.068 fF above dump, the
-larger part of what the row still reads.
+more from ref to vss than from sense. A Metal4 hop of 2.2 um for ref brought
+that down to 0.010 fF, but the same hop on the dummy arms' crossing left dumn
+0.068 fF above dump, and the row read 0.037 to 0.054 fF. A shorter hop alone
+was worse (0.067 and 0.088 fF on the hopping nets), because its two via stacks
+outweigh the higher layer. Now each net leaves Metal3 once, one turning on
+Metal2 under the other's Metal4 hop, with two via stacks each. Sense is
+0.054 fF above ref and dump 0.039 fF above dumn, and since both
+crossings are drawn the same way round, the two residues largely cancel
+between outp and outn. The row reads 0.018 to 0.027 fF.
 
 **Magic drops the poly resistors' body capacitance.** The body of each rsil
 and rppd is extracted as a floating net with its capacitance to vss (7.4 fF

@@ -154,7 +154,8 @@ label("tm1", "dn", -gap_x, ring_top)
 # sense and ref: as and ar bottom plates, cr and cs top plates
 # Each arm node leaves its arm cap downward and its coupling cap upward into
 # the middle gap, where the two nodes cross. The crossing is the one place the
-# halves differ: sense turns on Metal4, ref on Metal2, with equal lengths.
+# halves differ. The dummy arms cross in the top gap the same way round, so
+# what the two crossings leave largely cancels between outp and outn.
 arm_tab_x = -COLUMN_GAP / 2 - 0.4
 both("m5", arm_tab_x - 1.0, row_bottom(0) - 2.0, arm_tab_x + 1.0, row_bottom(0) - 0.6)
 stack(arm_tab_x, row_bottom(0) - 1.6, "m4", "m5", mirrored=True)
@@ -163,7 +164,7 @@ coupling_top = row_bottom(-1) + UNIT
 both("tm1", coupling_tab_x - 0.82, coupling_top - 0.08, coupling_tab_x + 0.82, coupling_top + 2.5)
 stack(coupling_tab_x, coupling_top + 1.6, "m4", "tm1", mirrored=True)
 
-upper, lower, turn = 0.5, -0.5, 0.6
+upper, lower, turn = 0.6, -0.6, 0.6
 wire("m4", [(arm_tab_x, row_bottom(0) - 1.6), (arm_tab_x, upper)], mirrored=True)
 wire("m4", [(coupling_tab_x, coupling_top + 1.6), (coupling_tab_x, lower)], mirrored=True)
 stack(arm_tab_x, upper, "m3", "m4", mirrored=True)
@@ -172,13 +173,19 @@ wire("m3", [(arm_tab_x, upper), (-turn, upper)], mirrored=True)
 
 
 def crossing(upper, lower, reach):
-    """Left upper track to right lower track on Metal3, and its mirror, which
-    hops over it on Metal4 for as short a run as the spacing allows."""
-    wire("m3", [(-turn, upper), (0.0, upper), (0.0, lower), (reach, lower)])
-    stack(turn, upper, "m3", "m4")
-    wire("m4", [(turn, upper), (turn, lower), (-turn, lower)])
-    stack(-turn, lower, "m3", "m4")
-    wire("m3", [(-turn, lower), (-reach, lower)])
+    """Left upper track to right lower track, and its mirror. One turns on
+    Metal2 under the other's hop on Metal4, so each leaves Metal3 once."""
+    middle = (upper + lower) / 2
+    wire("m3", [(-turn, upper), (0.0, upper)])
+    stack(0.0, upper, "m2", "m3")
+    wire("m2", [(0.0, upper), (0.0, lower)])
+    stack(0.0, lower, "m2", "m3")
+    wire("m3", [(0.0, lower), (reach, lower)])
+    wire("m3", [(turn, upper), (turn, middle)])
+    stack(turn, middle, "m3", "m4")
+    wire("m4", [(turn, middle), (-turn, middle)])
+    stack(-turn, middle, "m3", "m4")
+    wire("m3", [(-turn, middle), (-turn, lower), (-reach, lower)])
 
 
 crossing(upper, lower, -coupling_tab_x)
@@ -209,7 +216,7 @@ label("m3", "outn", 0.0, outn_y)
 dummy_tab_x = column_left(1) + UNIT - 1.0
 both("m5", dummy_tab_x - 1.0, row_bottom(0) + UNIT + 0.6, dummy_tab_x + 1.0, row_bottom(0) + UNIT + 2.0)
 stack(dummy_tab_x, row_bottom(0) + UNIT + 1.5, "m4", "m5", mirrored=True)
-top_upper = row_bottom(0) + UNIT + 4.0
+top_upper = row_bottom(0) + UNIT + 4.2
 top_lower = row_bottom(0) + UNIT + 3.0
 wire("m4", [(dummy_tab_x, row_bottom(0) + UNIT + 1.5), (dummy_tab_x, top_lower)], mirrored=True)
 stack(dummy_tab_x, top_lower, "m3", "m4", mirrored=True)

@@ -84,7 +84,7 @@ the same four corners, whose row runs on the Magic extraction.
 
 | Cell | Size | Configuration | Row | Limit | Worst, extracted |
 |---|---|---|---|---|---|
-| bridge | 109.0 x 182.7 um | signoff/bridge.toml | imbalance with equal sensor and reference, referred to sensor capacitance | at most 0.1 fF | 0.054 fF, ff_cold, range 1 |
+| bridge | 109.0 x 182.7 um | signoff/bridge.toml | imbalance with equal sensor and reference, referred to sensor capacitance | at most 0.1 fF | 0.027 fF, ss_hot, range 0 |
 | mixer | 10.3 x 72.9 um | signoff/mixer.toml | difference between the two LO phases' rf-to-if resistance, wiring included | at most 2 ohm | 0.007 ohm, ss_hot |
 
 signoff/bilharm.toml still simulates both cells as schematics with estimated
