@@ -210,7 +210,7 @@ more from ref to vss than from sense. A Metal4 hop of 2.2 um for ref brought
 that down to 0.010 fF, but the same hop on the dummy arms' crossing left dumn
 0.068 fF above dump, and the row read 0.037 to 0.054 fF. A shorter hop alone
 was worse (0.067 and 0.088 fF on the hopping nets), because its two via stacks
-outweigh the higher layer. Now each net leaves Metal3 once, one turning on
+most likely outweigh the higher layer. Now each net leaves Metal3 once, one turning on
 Metal2 under the other's Metal4 hop, with two via stacks each. Sense is
 0.054 fF above ref and dump 0.039 fF above dumn, and since both
 crossings are drawn the same way round, the two residues largely cancel
