@@ -17,9 +17,18 @@ xdut dp dn sense ref outp outn rng vdd 0 bridge
 csense sense 0 {arm_c}
 cref ref 0 {arm_c}
 
-* the mixer's input resistance as the load
-rloadp outp 0 1k
-rloadn outn 0 1k
+* next stage: the mixer held in the lop phase and the IF amplifier with the
+* ADC's load
+.include $ROOT/ip/mixer.sp
+.include $ROOT/ip/if_amp.sp
+vlop lop_in 0 {vdd}
+vlon lon_in 0 0
+xblop lop lop_in vdd 0 sg13g2_buf_2
+xblon lon lon_in vdd 0 sg13g2_buf_2
+xmixer outp outn lop lon mixp mixn 0 mixer
+xamp mixp mixn ifp ifn vdd 0 if_amp
+cadcp ifp 0 200f
+cadcn ifn 0 200f
 
 .control
 ac lin 1 1e9 1e9
