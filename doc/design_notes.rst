@@ -214,7 +214,7 @@ most likely outweigh the higher layer. Now each net leaves Metal3 once, one turn
 Metal2 under the other's Metal4 hop, with two via stacks each. Sense is
 0.054 fF above ref and dump 0.039 fF above dumn, and since both
 crossings are drawn the same way round, the two residues largely cancel
-between outp and outn. The row reads 0.018 to 0.027 fF.
+between outp and outn. The row reads 0.017 to 0.027 fF.
 
 **Magic drops the poly resistors' body capacitance.** The body of each rsil
 and rppd is extracted as a floating net with its capacitance to vss (7.4 fF
