@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 
 CROSSED := sf_cold fs_cold ff_hot_low ss_cold_high ss_bcs ff_wcs
 
-.PHONY: all rtl layout python-packages test pytest signoff demo crossed search-mismatch clean
+.PHONY: all rtl layout layout-png python-packages test pytest signoff demo crossed search-mismatch clean
 
 all: rtl
 
@@ -25,6 +25,11 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py -rd input=$< -rd output=$@
 
 python-packages:
 	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)

@@ -22,9 +22,10 @@ supply ripple reach both outputs alike and leave as common mode.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the four
-corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C),
-ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), in both ranges. They are from
+Every figure below comes from the schematic (signoff/bilharm.toml simulates
+every block as one) at the four corners of the specification: tt (1.2 V,
+27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V,
+-20 C), in both ranges. They are from
 one `.ci/run` (`make test`, with `signoff run signoff/bilharm.toml`) on commit
 ccde252, in a clean clone, which ended SIGNOFF OPEN after 43 minutes on 8
 cores. Noise is an estimate from two .noise runs.
@@ -64,7 +65,7 @@ row and part still open, with its reason.
 | Cell | Ports | What it does |
 |---|---|---|
 | drive_buffer | clk dp dn vdd vss | Five-stage tapered inverter chains with cross-coupled pairs that align dp and dn |
-| bridge | dp dn sense ref outp outn range vdd vss | Four 200 fF arms and four 200 fF couplings, 50 kohm discharge on each arm node, dummy loads, and a replica of the trim bank's off floor on the sense arm |
+| bridge | dp dn sense ref outp outn range vdd vss | Four 200 fF arms and four 200 fF couplings, 50 kohm discharge on each arm node, and dummy loads with range switches |
 | trim_bank | ref t0 t1 t2 t3 t4 t5 round range vdd vss | Binary bank of 2.54 fF unit cells on bottom-plate switches, a second set for range 1, and half-step elements for round |
 | mixer | rfp rfn lop lon ifp ifn vss | 0.8 kohm input resistors ahead of a 16 um NMOS quad, whose IF side is the amplifier's summing nodes |
 | lo_buffer | clk lop lon vdd vss | The drive buffer's topology, sized for the quad's gates |
@@ -74,6 +75,21 @@ row and part still open, with its reason.
 ip/bilharm.sp wires the seven cells with estimated wire loads. rtl/balance_search.sv
 is the search logic, which runs inside ngspice through d_cosim and Icarus in the
 search bench.
+
+## Drawn cells
+
+The bridge and the mixer are drawn by klayout.db scripts in layout/ with the
+kit's PCells, built by `make layout`. Each has a kind analog configuration with
+the same four corners, whose row runs on the Magic extraction.
+
+| Cell | Size | Configuration | Row | Limit | Worst, extracted |
+|---|---|---|---|---|---|
+| bridge | 109.0 x 182.7 um | signoff/bridge.toml | imbalance with equal sensor and reference, referred to sensor capacitance | at most 0.1 fF | 0.027 fF, ss_hot, range 0 |
+| mixer | 10.3 x 72.9 um | signoff/mixer.toml | difference between the two LO phases' rf-to-if resistance, wiring included | at most 2 ohm | 0.007 ohm, ss_hot |
+
+signoff/bilharm.toml still simulates both cells as schematics with estimated
+wire loads. `make layout-png` draws doc/bridge_layout.png and
+doc/mixer_layout.png from the built GDS.
 
 ## Use
 
@@ -107,4 +123,5 @@ waveforms alias nothing.
 | bilharm/ | the Python measurement code that each deck's post runs |
 | tests/ | pytest tests, Icarus benches (tests/rtl/), planted faults (tests/faults/) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| layout/ | one klayout.db script a drawn cell, and the PNG plotter |
+| doc/ | design review table, design notes and layout pictures |
