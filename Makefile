@@ -3,11 +3,14 @@ PYTHON ?= python3
 PYTHON_PACKAGES := numpy scipy pytest matplotlib
 SIGNOFF ?= signoff
 CONFIG := signoff/bilharm.toml
+# the drawn cells' own configurations first, so that the front end's verdict is the last line
+CONFIGS := signoff/bridge.toml signoff/mixer.toml $(CONFIG)
 
 RTL := rtl/balance_search.sv rtl/balance_search_cosim.sv
 LAYOUT_CELLS := bridge trim_bank mixer
 KLAYOUT ?= klayout
 
+JOBS ?= $(shell nproc)
 CROSSED := sf_cold fs_cold ff_hot_low ss_cold_high ss_bcs ff_wcs
 
 .PHONY: all rtl layout layout-png python-packages test pytest signoff demo crossed search-mismatch clean
@@ -37,14 +40,15 @@ python-packages:
 pytest: rtl python-packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+signoff: rtl layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
-demo: rtl
-	$(SIGNOFF) sim $(CONFIG) step --corner tt
-	$(SIGNOFF) sim $(CONFIG) conv --corner tt --at fdrive=2e9
+# range 0 at tt: the sensor step at 1 GHz and the conversion at 0.1 and 2 GHz, side by side
+demo: rtl layout python-packages
+	$(SIGNOFF) sim $(CONFIG) step conv --corner tt --at range=0
+	$(PYTHON) -m bilharm.demo build/demo/demo.png
 
 # each block's shortest bench at the crossed corners, a record outside CI
 crossed: rtl
@@ -62,7 +66,7 @@ crossed: rtl
 # the whole search on 10 mismatch samples a range at ss_cold, a record outside CI
 search-mismatch: rtl python-packages
 	mkdir -p build/records
-	$(SIGNOFF) sim records/search_mismatch.toml search --corner ss_cold --at range=0,1 --samples 10 \
+	$(SIGNOFF) sim records/search_mismatch.toml search --corner ss_cold --at range=0,1 --samples 10 -j $(JOBS) \
 	  2>&1 | tee build/records/search_mismatch.log
 	$(PYTHON) -m bilharm.record build/signoff/search_mismatch.sim.search/spec/search | tee build/records/search_mismatch.rst
 

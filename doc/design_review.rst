@@ -53,10 +53,11 @@ First reading
      - major
      - An rppd and cap_cmim low-pass near 10 MHz at the comparator inputs
        (10.2 MHz at tt), its lag counted in the strobe delay.
-     - ``search`` prints the comparator's input slope in mV/fF (row
-       ``comp_slope``). It reads 0.24 to 0.48 mV/fF, under 0.35 in range 1 and at
-       ff_cold in range 0, and stands in ``signoff/pending``. The model-level search with injected
-       noise is not run yet.
+     - ``search`` prints the comparator's input slope in mV/fF
+       (``comp_slope_mv_ff``, 0.24 to 0.48 mV/fF). Its row went once the
+       decision-noise rows (DR23) divided the noise at the comparator's
+       inputs by that slope, which is what the slope stood for. The
+       model-level search with injected noise is not run yet.
    * - DR5
      - The range 0 residual budget does not close with each block at its own
        limit (2.12 fF against 2.0 fF).
