@@ -4,7 +4,7 @@ PYTHON_PACKAGES := numpy scipy pytest matplotlib
 SIGNOFF ?= signoff
 CONFIG := signoff/bilharm.toml
 # the drawn cells' own configurations first, so that the front end's verdict is the last line
-CONFIGS := signoff/bridge.toml signoff/mixer.toml $(CONFIG)
+CONFIGS := signoff/bridge.toml signoff/mixer.toml signoff/crossed.toml $(CONFIG)
 
 RTL := rtl/balance_search.sv rtl/balance_search_cosim.sv
 LAYOUT_CELLS := bridge trim_bank mixer
@@ -54,13 +54,13 @@ demo: rtl layout python-packages
 crossed: rtl
 	mkdir -p build/records
 	for corner in $(CROSSED); do \
-	  $(SIGNOFF) sim records/crossed.toml coverage --corner $$corner --at range=0,1; \
-	  $(SIGNOFF) sim records/crossed.toml ifamp_stab --corner $$corner; \
-	  $(SIGNOFF) sim records/crossed.toml startup --corner $$corner; \
-	  $(SIGNOFF) sim records/crossed.toml offset --corner $$corner --at range=0,1; \
-	  $(SIGNOFF) sim records/crossed.toml noise --corner $$corner --at range=0,1; \
-	  $(SIGNOFF) sim records/crossed.toml step --corner $$corner --at range=0; \
-	  $(SIGNOFF) sim records/crossed.toml conv --corner $$corner --at fdrive=2e9 --at range=0; \
+	  $(SIGNOFF) sim records/crossed_corners.toml coverage --corner $$corner --at range=0,1; \
+	  $(SIGNOFF) sim records/crossed_corners.toml ifamp_stab --corner $$corner; \
+	  $(SIGNOFF) sim records/crossed_corners.toml startup --corner $$corner; \
+	  $(SIGNOFF) sim records/crossed_corners.toml offset --corner $$corner --at range=0,1; \
+	  $(SIGNOFF) sim records/crossed_corners.toml noise --corner $$corner --at range=0,1; \
+	  $(SIGNOFF) sim records/crossed_corners.toml step --corner $$corner --at range=0; \
+	  $(SIGNOFF) sim records/crossed_corners.toml conv --corner $$corner --at fdrive=2e9 --at range=0; \
 	done 2>&1 | tee build/records/crossed.log
 
 # the whole search on 10 mismatch samples a range at ss_cold, a record outside CI

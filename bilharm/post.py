@@ -232,14 +232,20 @@ def search(folder, text, sensor_range, vdd, conductance=True):
         found["strobe_phase_error_deg"].append(phase_error_deg(response, strobes, BEAT_HZ))
 
         # the comparator's input at the strobe phase, in window A, per fF and at balance
+        # The decision sees the whole waveform at the strobe, harmonics too, so its zero
+        # is referred by the step's change at the same phase of the beat in window B.
         sample = first + np.mod(strobes[-1] - first, 1 / BEAT_HZ)
         slope = (response * np.exp(2j * np.pi * BEAT_HZ * sample)).real / step_ff
         if slope == 0:
             raise MeasurementError("the known step does not move the comparator's input at the strobe")
         value = float(np.interp(sample, time, compin))
+        later = second + np.mod(strobes[-1] - second, 1 / BEAT_HZ)
+        moved = (float(np.interp(later, time, compin)) - value) / step_ff
+        if moved == 0:
+            raise MeasurementError("the known step does not move the comparator's input at the strobe")
         found["comp_slope_mv_ff"].append(1e3 * abs(slope))
-        found["comp_zero_signed_ff"].append(value / slope - residual)
-        found["comp_zero_ff"].append(abs(value / slope - residual))
+        found["comp_zero_signed_ff"].append(value / moved - residual)
+        found["comp_zero_ff"].append(abs(value / moved - residual))
     if not conductance:
         if "search_conductance" in text:
             raise MeasurementError("this bench runs no conductance step, but its log names one")

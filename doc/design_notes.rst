@@ -220,3 +220,225 @@ between outp and outn. The row reads 0.017 to 0.027 fF.
 and rppd is extracted as a floating net with its capacitance to vss (7.4 fF
 for each 57 um rsil, about 0.2 fF of coupling from each rppd to its arm node),
 so the extracted netlist does not load the resistor ends with it.
+
+Decision path and its rows
+--------------------------
+
+**comp_zero read the decision against the wrong slope.** The search post
+referred the comparator's input at the strobe to fF by the known step's 5 MHz
+phasor alone, while the latch sees the whole waveform, harmonics included. At
+tt in range 0 it read 0.064 fF, and a study of the same waveform found the
+decision's zero 0.23 fF from the balance. The post now divides by the step's
+whole change at the strobe's phase of the beat, from window B, and the same
+run reads 0.24 fF. ``comp_slope_mv_ff`` is still the 5 MHz slope.
+
+**Noise deck names and referral.** The noise deck summed the bridge side's
+devices by name, which extraction renumbers, and referred the IF chain's noise
+through an ideal 2/pi. It now takes totals only, so the drawn cells' netlists
+read alike, and refers the IF noise through the conversion measured in a
+transient of the whole chain at 100 MHz, which is 0.95 of 2/pi times the held
+gain at tt. The bridge term is now the whole noise at the mixer input at
+1 GHz, 3.0 nV/rtHz at tt where the bridge's own devices gave 0.37 nV/rtHz at
+ss_hot, so the row reads about 0.3 nV/rtHz higher than before (11.1 nV/rtHz
+at tt in range 0, ``signoff sim signoff/bilharm.toml noise --corner tt``).
+
+**A first attempt to slope the decision by AC alone.** The first decision-noise
+referral took the bridge's AC output for 1 fF and 2/pi of the held gain to the
+comparator, and read 0.59 mV/fF at tt in range 0 where the search's own strobe
+saw 0.42 mV/fF, because a current source at the sense node stands for an
+imbalance that a sensor capacitor to ground does not make. The bench now takes
+the slope from a known sensor step in a transient with the clocks running
+(0.408 mV/fF at tt in range 0).
+
+**Two plans for the decision path, neither built.** The residual budget of
+doc/decision_path.rst does not close on the first cut: its decision noise is
+0.66 fF rms in range 0 at tt, its offsets reach 24 fF sigma, and its harmonic
+bias 0.24 fF at tt. A synchronous integrating demodulator was planned and
+reviewed before it was built (DR27 to DR37), and failed on a double-counted
+latch offset and a common mode that nothing held. A split-window demodulator
+with two search passes followed, studied with prototype decks and reviewed
+again (DR38 to DR47), and failed on a common-mode loop that holds only the
+average of its four capacitors. Both are recorded in doc/decision_path.rst.
+
+**The search on a chip with mismatch.** ``make search-mismatch`` ran the
+whole search (the ``search_shifted`` deck, one segment) on 10 fixed-seed
+mismatch samples in each range at ss_cold, on the schematic, on 2026-12-20,
+with the decision path of the first cut and the trim bank of the first cut.
+Only 2 samples of 10 in each range end within 4 %; the
+residuals, signed and as a share of the range's step, follow. They are the
+offsets of the IF amplifier and the StrongARM, which no bench saw before,
+and which the offset rows now judge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Sample
+     - Code
+     - round
+     - done
+     - at_limit
+     - Residual (%)
+   * - 0
+     - 1
+     - 9
+     - 1
+     - 1
+     - 0
+     - +42.91
+   * - 0
+     - 2
+     - 13
+     - 1
+     - 1
+     - 0
+     - +21.00
+   * - 0
+     - 3
+     - 28
+     - 1
+     - 1
+     - 0
+     - -50.49
+   * - 0
+     - 4
+     - 17
+     - 1
+     - 1
+     - 0
+     - +1.04
+   * - 0
+     - 5
+     - 21
+     - 1
+     - 1
+     - 0
+     - -16.39
+   * - 0
+     - 6
+     - 9
+     - 1
+     - 1
+     - 0
+     - +44.74
+   * - 0
+     - 7
+     - 27
+     - 1
+     - 1
+     - 0
+     - -45.68
+   * - 0
+     - 8
+     - 32
+     - 1
+     - 1
+     - 0
+     - -64.64
+   * - 0
+     - 9
+     - 18
+     - 1
+     - 1
+     - 0
+     - -1.80
+   * - 0
+     - 10
+     - 8
+     - 1
+     - 1
+     - 0
+     - +45.93
+   * - 1
+     - 1
+     - 20
+     - 1
+     - 1
+     - 0
+     - +17.38
+   * - 1
+     - 2
+     - 22
+     - 1
+     - 1
+     - 0
+     - +9.31
+   * - 1
+     - 3
+     - 33
+     - 1
+     - 1
+     - 0
+     - -22.46
+   * - 1
+     - 4
+     - 25
+     - 1
+     - 1
+     - 0
+     - +0.24
+   * - 1
+     - 5
+     - 27
+     - 1
+     - 1
+     - 0
+     - -5.53
+   * - 1
+     - 6
+     - 20
+     - 1
+     - 1
+     - 0
+     - +17.97
+   * - 1
+     - 7
+     - 31
+     - 1
+     - 1
+     - 0
+     - -17.72
+   * - 1
+     - 8
+     - 35
+     - 1
+     - 1
+     - 0
+     - -26.95
+   * - 1
+     - 9
+     - 25
+     - 1
+     - 1
+     - 0
+     - +0.87
+   * - 1
+     - 10
+     - 19
+     - 1
+     - 1
+     - 0
+     - +18.99
+
+Crossed corners
+---------------
+
+``make crossed`` ran each block's shortest bench once at six crossings of the
+locked corners (sf and fs at -20 C and 1.08 V with wcs passives; ff at 85 C
+and 1.08 V with bcs passives; ss at -20 C and 1.32 V with wcs passives; ss at
+-20 C and 1.08 V with bcs passives, and ff at -20 C and 1.32 V with wcs
+passives), on the schematic, on 2026-12-20. The benches were coverage,
+ifamp_stab, startup, offset without mismatch, noise, step at 1 GHz and conv at
+2 GHz, the last two in range 0.
+
+**IF amplifier short of margin with slow transistors and best-case
+passives.** At ss_bcs the differential loop read 58.0 deg against 60 and
+h3_ratio -8.88 dB at 2 GHz against -9, the one corner where either missed. The
+bcs rsil zero resistor fell with the Miller capacitor while the slow second
+stage's 1/gm rose, which pulled the compensation zero down. A longer zero
+resistor, 700 ohm in place of 500, gave 65.8 deg at ss_bcs and 72.3 to
+90.3 deg at the locked corners, and h3_ratio at ss_bcs went to -9.44 dB. A
+larger Miller capacitor (2.0 pF) was tried first and cost a degree. The
+amplifier's two loops are now judged at the six crossed corners at every
+landing (signoff/crossed.toml). Every other row held at every crossed corner,
+apart from the decision noise, which misses everywhere.

@@ -369,3 +369,101 @@ next one.
      - Rows for both, and decision noise from the IF's .noise spectrum
        weighted by the window.
      - New rows with the cell.
+
+Review of the second plan
+-------------------------
+
+The split-window demodulator of doc/decision_path.rst was read before it was
+built by a second reviewer, with the specification, both plans and the first
+review. Each case was worked at the worst corner, some with the study decks
+behind the plan and with decks of the reviewer's own. The plan was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR38
+     - The common-mode loop holds only the average of the four integrating
+       capacitors, so pairs A and B end a beat at different common modes
+       (-194 mV at tt and still moving on beat 9; alternating at ss_cold).
+       The two-pair StrongARM then weights A and B unequally, and 14.5 mV of
+       IF offset becomes a 115 mV threshold in A - B, about 21 fF a pass in
+       range 0. That breaks the sum (2.07 to 2.13 fF) and the reach.
+     - blocker
+     - Sense and hold each pair's common mode, or keep the load gate fixed
+       across both windows.
+     - The demodulator and StrongARM with the IF offset forced to +-15 and
+       +-37 mV over 40 beats at every corner, printing the A-B common mode
+       and the flip point.
+   * - DR39
+     - No stability row for the common-mode loop: the A-B mode rings with a
+       two-beat period at ss_cold and decays by only 0.85 a beat.
+     - major
+     - A transient row on the A-B common mode at the strobe.
+     - That row, at every corner.
+   * - DR40
+     - The StrongARM's offset counts only its input devices: 16 samples at
+       ss_cold give 8.2 mV sigma, 2.9 to 3.8 fF a pass, against the 4 and
+       5 fF (3 sigma) the reach was sized on.
+     - major
+     - Size the latch and the reach on a 30-sample run.
+     - The 30-sample offset bench on the two-pair latch.
+   * - DR41
+     - The beat is registered 0 to 18 deg after true alignment, uniformly over
+       the LO's phase, and the benches try two points 9 deg apart. With the
+       RC's 11 deg spread no window delay holds 10 deg, and the phase and
+       harmonic term reaches 0.35 fF in range 0 at 19 deg.
+     - major
+     - Step the LO start phase over a whole drive cycle in the benches, and
+       budget the worst.
+     - ``search`` with the LO start stepped over one drive cycle at ff_cold
+       and ss_cold.
+   * - DR42
+     - The shipped setting (two passes, 31 votes) never meets the
+       transistors; CI runs one pass with one vote.
+     - major
+     - Run both passes with one or three votes in one segment.
+     - ``search`` with both passes.
+   * - DR43
+     - The search benches' CPU time doubles, about 44 minutes of CI on
+       8 cores for them alone.
+     - major
+     - Time one ss_cold run before landing.
+     - ``.ci/run`` bench times.
+   * - DR44
+     - The transconductor's swing is used up at ff_cold: 37 mV of IF offset
+       leaves about 10 mV across the NMOS cascode.
+     - minor
+     - Characterise to 3 sigma of offset plus an early trial's tone.
+     - The cell's bench at ff_cold.
+   * - DR45
+     - The vote noise budget leaves out the StrongARM's 0.3 mV rms: 0.394 fF
+       a vote at ss_hot in range 0, not 0.38.
+     - minor
+     - Count it.
+     - ``decision_noise`` with the latch's noise.
+   * - DR46
+     - An even or zero vote count gives ties that do not cancel between the
+       passes, or a code of 0.
+     - minor
+     - Clamp votes to an odd count of at least one.
+     - ``sar_tb`` cases with votes 0 and 2.
+   * - DR47
+     - The replacement rows (``decision_zero`` at 0.27 fF,
+       ``decision_noise_r0`` at 0.065 fF) would be looser than the rows they
+       replace.
+     - minor
+     - Keep the first budget's limits, or write the reason down.
+     - This table.
+
+The reviewer found the two-pass sum, its rounding at both ends of the bank,
+the half-beat shift's inversion of every odd IF harmonic with DC and the even
+harmonics unchanged, the settling after a code change and the unchanged load
+on ifp and ifn sound. Not checked: the StrongARM's noise and kickback, the
+bias's start-up, an abort between passes, the flow's latency on the new
+controls, flicker noise over 31 votes and range 0 phase figures at ff_cold.

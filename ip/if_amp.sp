@@ -39,8 +39,8 @@ xm5 outp vcmfb vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8  $ 0.8 mA, CMFB-trimmed
 xm8 outn vcmfb vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8  $ 0.8 mA, CMFB-trimmed
 
 * Miller compensation
-xrzp d1 zp vss rsil w=1u l=71u                      $ 500 ohm, LHP zero
-xrzn d2 zn vss rsil w=1u l=71u                      $ 500 ohm, LHP zero
+xrzp d1 zp vss rsil w=1u l=100u                     $ 700 ohm, LHP zero and margin at ss_bcs
+xrzn d2 zn vss rsil w=1u l=100u                     $ 700 ohm, LHP zero and margin at ss_bcs
 xccp zp outp cap_cmim w=33u l=33u                   $ 1.6 pF, 1.7 GHz GBW
 xccn zn outn cap_cmim w=33u l=33u                   $ 1.6 pF, 1.7 GHz GBW
 

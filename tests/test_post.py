@@ -98,14 +98,18 @@ def test_phase_error_refuses_no_strobe():
         post.phase_error_deg(1.0, [], 5e6)
 
 
-def search_files(folder, residual_ff, step_ff=2.0, peak=40e-9, zero_mv=0.0):
-    """Waveforms of a search run: windows at 2000 and 2260 ns, the step between them, strobes at the peak."""
+def search_files(folder, residual_ff, step_ff=2.0, peak=40e-9, zero_mv=0.0, third=0.0):
+    """Waveforms of a search run: windows at 2000 and 2260 ns, the step between them, strobes at the peak.
+
+    third adds a 15 MHz term to the comparator's response, in step with the 5 MHz one at the peak.
+    """
     time = np.arange(0, 2500e-9, 0.1e-9)
     omega = 2 * np.pi * 5e6
     per_ff_if, per_ff_comp = 0.01, 0.5e-3
     imbalance = np.where(time < 2230e-9, residual_ff, residual_ff + step_ff)
     ifout = per_ff_if * imbalance * np.cos(omega * (time - peak))
-    compin = per_ff_comp * imbalance * np.cos(omega * (time - peak)) + zero_mv * 1e-3
+    shape = np.cos(omega * (time - peak)) + third * np.cos(3 * omega * (time - peak))
+    compin = per_ff_comp * imbalance * shape + zero_mv * 1e-3
     strobe = np.where(np.mod(time - peak, 200e-9) < 30e-9, 1.2, 0.0) * (time < 1900e-9)
     rows = "\n".join(f"{a:.12e} {b:.12e} {c:.12e} {d:.12e}" for a, b, c, d in zip(time, ifout, compin, strobe))
     (folder / "search_0.txt").write_text("time ifout compin strobe\n" + rows + "\n")
@@ -132,6 +136,15 @@ def test_search_comparator_figures(tmp_path):
     assert negative["comp_zero_signed_ff"] == pytest.approx([-0.2], abs=1e-3)
     assert negative["comp_zero_ff"] == pytest.approx([0.2], abs=1e-3)
     assert found["conductance_code_shift"] == [1]
+
+
+def test_search_zero_counts_the_harmonics_at_the_strobe(tmp_path):
+    # At the strobe the response is 1.3 times its 5 MHz part, so 0.1 mV is 0.1538 fF
+    # of decision, where the 5 MHz slope alone would read 0.35 fF.
+    found = post.search(tmp_path, search_files(tmp_path, residual_ff=0.5, zero_mv=0.1, third=0.3), 0, 1.2)
+    assert found["comp_slope_mv_ff"] == pytest.approx([0.5], rel=1e-3)
+    assert found["comp_zero_ff"] == pytest.approx([0.1 / 0.65], rel=2e-3)
+    assert found["residual_pct"] == pytest.approx([1.0], abs=1e-3)
 
 
 def test_search_range_one_span(tmp_path):
