@@ -55,6 +55,18 @@ so every off plate sits on one off drain, as in range 0. The range 1 step came
 out at 4.5 fF at tt, twice the range 0 step, where the series switches had
 given 4.0 fF.
 
+**Range gate with a floating node.** The first range gate was a NAND and an
+inverter. With both inputs low the node between the NAND's series NMOS was
+held only by leakage. The gate is now a pass gate that hands the bit on while
+range is high, a pull-down that holds the output low while range is low and an
+inverter for range_b, so every node has a driven path in every state. The
+``coverage`` logs at ss_cold in both ranges hold no singular-matrix message.
+Each of their operating points still starts dynamic gmin stepping, which
+completes. That part is not the bank's, because a deck of two kit buffers in
+series at ss_cold needs it too, and so does the IF amplifier alone at tt. The
+bank alone, with ideal sources on its inputs, converges directly at ss_cold
+in both ranges with codes 0 and 63.
+
 Measurement
 -----------
 

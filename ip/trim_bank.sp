@@ -56,12 +56,14 @@ xh1b h1 vss cap_cmim w=1.35u l=1.35u
 xh1s h1 rround vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends trim_bank
 
-* range gate, a NAND and an inverter at minimum size
+* range gate
+* A pass gate hands the bit on while range is high, and a pull-down holds the
+* output low while range is low. A NAND and inverter left the NAND's series
+* node floating with both inputs low, which needed gmin stepping.
 .subckt trim_and out a b vdd vss
-xna nand a stack vss sg13_lv_nmos w=0.3u l=0.13u
-xnb stack b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpa nand a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpb nand b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xni out nand vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpi out nand vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xni b_bar b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpi b_bar b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnp out b a vss sg13_lv_nmos w=0.3u l=0.13u
+xpp out b_bar a vdd sg13_lv_pmos w=0.3u l=0.13u
+xnd out b_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends trim_and
