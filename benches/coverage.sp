@@ -26,7 +26,7 @@ rdn dns dn 60
 
 * bridge and bank, sensed by a plain capacitor swept by alter
 xbridge dp dn sense ref outp outn rng vdd 0 bridge
-xbank ref t0 t1 t2 t3 t4 t5 round rng vdd 0 trim_bank
+xbank ref sense t0 t1 t2 t3 t4 t5 round rng vdd 0 trim_bank
 csensor sense 0 10f
 
 * next stage: mixer held in the lop phase, IF amplifier, the ADC and the comparator

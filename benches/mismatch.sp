@@ -26,7 +26,7 @@ vstep step_control 0 pwl(0 0 {step_at} 0 {step_at + 20p} 1)
 * driver, bridge and bank
 xdrive drv_clk dp dn vdd 0 drive_buffer
 xbridge dp dn sense ref outp outn rng vdd 0 bridge
-xbank ref t0 t1 t2 t3 t4 t5 round rng vdd 0 trim_bank
+xbank ref sense t0 t1 t2 t3 t4 t5 round rng vdd 0 trim_bank
 xwdp dp 0 cparasitic c=15f
 xwdn dn 0 cparasitic c=15f
 xwsense sense 0 cparasitic c=3f

@@ -4,7 +4,7 @@
 * drive and bridge
 xdrive drv_clk dp dn vdd vss drive_buffer
 xbridge dp dn sense ref outp outn range vdd vss bridge
-xbank ref t0 t1 t2 t3 t4 t5 round range vdd vss trim_bank
+xbank ref sense t0 t1 t2 t3 t4 t5 round range vdd vss trim_bank
 
 * mixer and LO
 xlo lo_clk lop lon vdd vss lo_buffer

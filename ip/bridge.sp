@@ -22,16 +22,6 @@ xdr ref vss vss rppd w=0.5u l=96u
 xdp dump vss vss rppd w=0.5u l=96u
 xdn dumn vss vss rppd w=0.5u l=96u
 
-* floor replica on the sense arm
-* The trim bank at code 0: its 126 unit cells and two half elements, every
-* switch off, so the off floor cancels and code 0 balances an empty sense pin
-* in both ranges.
-xfa sense fa cap_cmim w=1.25u l=1.25u m=126
-xfas fa vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=126
-xf0c sense f0 cap_cmim w=1.25u l=1.25u m=2
-xf0b f0 vss cap_cmim w=1.35u l=1.35u m=2
-xf0s f0 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
-
 * dummy loads, the reference at mid-code
 * about 110 fF in range 0, and 72 fF more on each in range 1
 xlp dump vss cap_cmim w=8.5u l=8.5u

@@ -1,5 +1,5 @@
 * BILHARM reference trim bank
-.subckt trim_bank ref t0 t1 t2 t3 t4 t5 round range vdd vss
+.subckt trim_bank ref floor t0 t1 t2 t3 t4 t5 round range vdd vss
 
 * Unit cell: 2.54 fF cap_cmim (1.25 um square) over a 0.3 um bottom-plate
 * switch, about 0.27 fF when off. Bit k holds 2^k units, written as one
@@ -54,6 +54,41 @@ xgh rround round range vdd vss trim_and
 xh1c ref h1 cap_cmim w=1.25u l=1.25u
 xh1b h1 vss cap_cmim w=1.35u l=1.35u
 xh1s h1 rround vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* floor replica
+* Every element of the bank again, each switch held off, for the sense arm.
+* Code 0 then balances an empty sense pin in both ranges, and the replica is
+* drawn, extracted and matched like the bank.
+xfa0c floor fa0 cap_cmim w=1.25u l=1.25u m=1
+xfa0s fa0 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xfa1c floor fa1 cap_cmim w=1.25u l=1.25u m=2
+xfa1s fa1 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xfa2c floor fa2 cap_cmim w=1.25u l=1.25u m=4
+xfa2s fa2 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xfa3c floor fa3 cap_cmim w=1.25u l=1.25u m=8
+xfa3s fa3 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xfa4c floor fa4 cap_cmim w=1.25u l=1.25u m=16
+xfa4s fa4 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xfa5c floor fa5 cap_cmim w=1.25u l=1.25u m=32
+xfa5s fa5 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xfb0c floor fb0 cap_cmim w=1.25u l=1.25u m=1
+xfb0s fb0 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xfb1c floor fb1 cap_cmim w=1.25u l=1.25u m=2
+xfb1s fb1 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xfb2c floor fb2 cap_cmim w=1.25u l=1.25u m=4
+xfb2s fb2 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xfb3c floor fb3 cap_cmim w=1.25u l=1.25u m=8
+xfb3s fb3 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xfb4c floor fb4 cap_cmim w=1.25u l=1.25u m=16
+xfb4s fb4 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xfb5c floor fb5 cap_cmim w=1.25u l=1.25u m=32
+xfb5s fb5 vss vss vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xfh0c floor fh0 cap_cmim w=1.25u l=1.25u
+xfh0b fh0 vss cap_cmim w=1.35u l=1.35u
+xfh0s fh0 vss vss vss sg13_lv_nmos w=0.3u l=0.13u
+xfh1c floor fh1 cap_cmim w=1.25u l=1.25u
+xfh1b fh1 vss cap_cmim w=1.35u l=1.35u
+xfh1s fh1 vss vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends trim_bank
 
 * range gate
