@@ -71,6 +71,7 @@ def coverage(text, sensor_range):
         raise MeasurementError(f"no sweep for code and round {missing}")
     balance = {key: measure.balance_point(*zip(*points[key])) for key in wanted}
     air, full = SENSOR_ENDS_FF[sensor_range]
+    span = full - air
     step = (balance[63, 0] - balance[0, 0]) / 63
     if step <= 0:
         raise MeasurementError(f"code 63 balances below code 0 ({balance[63, 0]:.4g} against {balance[0, 0]:.4g} fF)")
@@ -80,6 +81,8 @@ def coverage(text, sensor_range):
         "step_ff": step,
         "air_margin_ff": air - balance[0, 0],
         "full_margin_ff": balance[63, 0] - full,
+        "air_margin_pct": 100 * (air - balance[0, 0]) / span,
+        "full_margin_pct": 100 * (balance[63, 0] - full) / span,
         "half_step_ratio": [(balance[code, 1] - balance[code, 0]) / step for code in (0, 63)],
     }
 

@@ -43,6 +43,37 @@ through the switch. ``coverage`` reads 0.52 and 0.50 of a step at codes 0 and
 **Floor of the off cells.** Each off cell still shows about 0.27 fF through its
 switch, about 37 fF for the whole bank. A replica of the bank at code 0 sits on
 the sense arm, so code 0 balances an empty sense pin (-0.1 fF in ``coverage``).
+The replica first lived in the bridge as one instance of 126 units, which
+would not be drawn, extracted or matched like the bank. It is now part of the
+bank cell, on its own floor pin, written instance by instance as the bank is.
+
+**Top of range 1 lost to plate parasitics.** With 0.15 fF added from every
+unit's bottom plate to vss (a scratch copy of the bank and replica standing in
+for the drawn plates), ``coverage`` at ff_cold put code 63 of range 1 at
+242.2 fF, 2.2 fF or 1.4 % of the span above full scale. Without it the margin
+was 16.1 fF. Code 0 balanced near 0 fF in both ranges, so 80 fF of range 1
+below air was never used. The reach rows now ask for 10 % of each range's
+span beyond air and beyond full scale. The bank gained 26 units that range
+switches onto ref, with their replica, so code 0 in range 1 sits near 52 fF at
+tt. With the wider switches below, the smallest reach with the 0.15 fF is
+15.3 % above full scale at ff_cold and 15.7 % below air at ss_cold, and the
+smallest without it is 14.2 % below air at ss_cold, all in range 1.
+
+**Half step read low in range 1.** ``coverage`` gave 0.44 of a step for the
+half element at ss_cold in range 1, while the bank alone gave 0.50 at its
+ref pin. The bridge's output is not a straight line in the sensor's
+capacitance, and straight lines between sweep points 20 fF apart put a
+balance up to 0.2 fF off, most where it falls mid-way between points. The
+balance point now comes from an exact fit of the bridge's bilinear response
+through the three nearest points, and ``coverage`` reads 0.495 to 0.499 at
+every corner in both ranges.
+
+**Half step that drifted over the corners.** The half element was a unit over
+a 2.95 fF capacitor to vss, which tracked the unit only while the switch's
+off junction stayed small beside the capacitors. With 0.6 um switches it read
+0.47 at ss_cold and 0.54 at ff_cold. Its lower capacitor is now a unit with a
+dummy off switch beside it, so both sides of its middle carry the same
+junction and plate as a unit, and the ratio stays at one half.
 
 **Operating point lost at ss_cold in range 1.** The range 1 cells first had a
 range switch and a bit switch in series. With the range switch on and the bit

@@ -154,6 +154,20 @@ def test_balance_point_beyond_the_sweep():
     assert measure.balance_point(sensors, bridge_output(sensors, 33.0)) == pytest.approx(33.0, abs=1e-9)
 
 
+def lossy_bridge_output(capacitance, balance, loss_ff=4.0, arms=450.0):
+    """A bridge whose output is bilinear in the sensor, against a reference with conductance G/w."""
+    capacitance = np.asarray(capacitance, float)
+    return 200.0 / (arms + capacitance) - 200.0 / (arms + balance - 1j * loss_ff)
+
+
+def test_balance_point_follows_a_curved_output():
+    sensors = [1, 20, 40, 60, 80, 100, 120]
+    # straight lines between 40 and 60 read about 0.2 fF high here
+    assert measure.balance_point(sensors, lossy_bridge_output(sensors, 49.7)) == pytest.approx(49.7, abs=1e-6)
+    assert measure.balance_point(sensors[::-1], lossy_bridge_output(sensors[::-1], 57.63)) == pytest.approx(57.63, abs=1e-6)
+    assert measure.balance_point(sensors, lossy_bridge_output(sensors, 131.0)) == pytest.approx(131.0, abs=1e-6)
+
+
 def test_balance_point_refuses_flat_output():
     with pytest.raises(MeasurementError):
         measure.balance_point([1, 2, 3], [1e-3, 1e-3, 1e-3])

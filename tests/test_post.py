@@ -47,6 +47,9 @@ def test_coverage_of_a_known_bank():
     assert found["step_ff"] == pytest.approx(2.25, abs=1e-6)
     assert found["air_margin_ff"] == pytest.approx(29.5, abs=1e-6)
     assert found["full_margin_ff"] == pytest.approx(0.5 + 63 * 2.25 - 80, abs=1e-6)
+    # shares of the 50 fF span of range 0
+    assert found["air_margin_pct"] == pytest.approx(59.0, abs=1e-6)
+    assert found["full_margin_pct"] == pytest.approx(2 * (0.5 + 63 * 2.25 - 80), abs=1e-6)
     assert found["half_step_ratio"] == pytest.approx([0.5, 0.5], abs=1e-6)
 
 
@@ -54,7 +57,16 @@ def test_coverage_uses_range_ends():
     found = post.coverage(coverage_log(balance=0.5, step=4.5, half=0.25), 1)
     assert found["air_margin_ff"] == pytest.approx(79.5, abs=1e-6)
     assert found["full_margin_ff"] == pytest.approx(0.5 + 63 * 4.5 - 240, abs=1e-6)
+    # shares of the 160 fF span of range 1
+    assert found["air_margin_pct"] == pytest.approx(79.5 / 1.6, abs=1e-6)
+    assert found["full_margin_pct"] == pytest.approx((0.5 + 63 * 4.5 - 240) / 1.6, abs=1e-6)
     assert found["half_step_ratio"] == pytest.approx([0.25, 0.25], abs=1e-6)
+
+
+def test_coverage_reach_below_air_is_negative():
+    found = post.coverage(coverage_log(balance=35.0, step=1.0, half=0.5), 0)
+    assert found["air_margin_pct"] == pytest.approx(-10.0, abs=1e-6)
+    assert found["full_margin_pct"] == pytest.approx((35 + 63 - 80) * 2, abs=1e-6)
 
 
 def test_coverage_refuses_a_missing_sweep():
