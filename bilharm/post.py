@@ -87,6 +87,56 @@ def coverage(text, sensor_range):
     }
 
 
+# bank
+
+BANK_CODES = (0, 15, 16, 31, 32, 47, 48, 63)
+BANK_CARRIES = ((15, 16), (31, 32), (47, 48))
+BANK_TABLE_CODES = (0, 32, 63)
+BANK_FREQUENCIES = {1e8: "0p1ghz", 1e9: "1ghz", 2e9: "2ghz", 6e9: "6ghz", 1e10: "10ghz"}
+BANK_DNL_HZ = 1e8
+
+
+def bank(text):
+    """The bank's admittance at ref and at floor as capacitance and loss tangent, its step and its DNL at the carries.
+
+    The step and the DNL come from the capacitance at 100 MHz, the search's drive frequency,
+    with round low. The DNL is the magnitude, in steps, of each carry's change less one step.
+    """
+    admittance, floor = {}, {}
+    for code, rounding, frequency, real, imaginary, floor_real, floor_imaginary in tagged_rows(text, "bank_admittance", 7):
+        admittance[int(code), int(rounding), frequency] = complex(real, imaginary)
+        if code == 0 and rounding == 0:
+            floor[frequency] = complex(floor_real, floor_imaginary)
+    wanted = [(code, 0, BANK_DNL_HZ) for code in BANK_CODES]
+    wanted += [(code, 0, frequency) for code in BANK_TABLE_CODES for frequency in BANK_FREQUENCIES]
+    if missing := [key for key in wanted if key not in admittance]:
+        raise MeasurementError(f"no admittance for code, round and frequency {missing}")
+
+    def capacitance_ff(code, frequency):
+        value = admittance[code, 0, frequency].imag / (2 * math.pi * frequency) * 1e15
+        if value <= 0:
+            raise MeasurementError(f"the bank is not capacitive at code {code} and {frequency:g} Hz")
+        return value
+
+    found = {}
+    for code in BANK_TABLE_CODES:
+        for frequency, label in BANK_FREQUENCIES.items():
+            found[f"cap_ff_code{code}_{label}"] = capacitance_ff(code, frequency)
+            value = admittance[code, 0, frequency]
+            found[f"loss_tangent_code{code}_{label}"] = value.real / value.imag
+    for frequency, label in BANK_FREQUENCIES.items():
+        value = floor[frequency]
+        found[f"floor_cap_ff_{label}"] = value.imag / (2 * math.pi * frequency) * 1e15
+        found[f"floor_loss_tangent_{label}"] = value.real / value.imag
+    step = (capacitance_ff(63, BANK_DNL_HZ) - capacitance_ff(0, BANK_DNL_HZ)) / 63
+    if step <= 0:
+        raise MeasurementError("code 63 is below code 0")
+    found["step_ff"] = step
+    found["dnl_step"] = [abs((capacitance_ff(high, BANK_DNL_HZ) - capacitance_ff(low, BANK_DNL_HZ)) / step - 1)
+                         for low, high in BANK_CARRIES]
+    return found
+
+
 # conv
 
 def waveforms(folder, index):
@@ -194,14 +244,15 @@ def search(folder, text, sensor_range, vdd):
 
 def main(argv):
     if len(argv) != 2:
-        raise MeasurementError("usage: python3 -m bilharm.post coverage|conv|step|search|mismatch")
+        raise MeasurementError("usage: python3 -m bilharm.post coverage|bank|conv|step|search|mismatch")
     bench, folder = argv[1], run_folder()
     log = folder / "run.log"
     if not log.is_file():
         raise MeasurementError(f"{log}: no such file")
     text = log.read_text(errors="replace")
-    if bench == "coverage":
-        for name, value in coverage(text, environment("range", int)).items():
+    if bench == "coverage" or bench == "bank":
+        figures = coverage(text, environment("range", int)) if bench == "coverage" else bank(text)
+        for name, value in figures.items():
             for one in value if isinstance(value, list) else [value]:
                 say(name, one)
     elif bench == "conv":

@@ -70,10 +70,60 @@ every corner in both ranges.
 
 **Half step that drifted over the corners.** The half element was a unit over
 a 2.95 fF capacitor to vss, which tracked the unit only while the switch's
-off junction stayed small beside the capacitors. With 0.6 um switches it read
-0.47 at ss_cold and 0.54 at ff_cold. Its lower capacitor is now a unit with a
-dummy off switch beside it, so both sides of its middle carry the same
-junction and plate as a unit, and the ratio stays at one half.
+off junction stayed small beside the capacitors. With 0.6 um switches and a
+1.4 um lower capacitor, scratch ``coverage`` runs with the 0.15 fF plate load
+read 0.49 to 0.53 at ss_cold and 0.51 to 0.54 at ff_cold in range 0, before
+the balance point was fixed. The lower capacitor is now a unit with a dummy
+off switch beside it, so both sides of the middle carry the same junction and
+plate as a unit, and the ratio stays at one half. The bank alone reads 0.499
+at ss_cold in both ranges.
+
+**Lossy reference above 1 GHz.** With 0.3 um switches (about 3.1 kohm at
+ss_cold) the bank's loss tangent at ref at 2 GHz was 0.104 in range 0 and
+0.108 in range 1 at code 63 (``bank`` at ss_cold). The switches are now
+0.6 um, the widest that keeps the reach above with some room for the drawn
+plates (0.8 um left range 1 only about 10 % at both ends). A second source
+was the switches' gate overlap, which couples ref into the gate nets. A gate
+net held through a resistance turns that into loss, and the minimum-size range
+gate alone gave a loss tangent of 0.035 at code 0 and 2 GHz. Its pass gate and
+pull-down are now 2 um. At code 63 and 2 GHz the loss tangent is now 0.046 in
+range 0 and 0.053 in range 1 at ss_cold.
+
+**What the model must carry.** The bank at ref is a capacitance that falls
+with frequency and a loss tangent that grows with it, from the on switches'
+resistance and from the gate nets. The floor pin stays near lossless (loss
+tangent 0.0003 at 2 GHz). The table gives ``bank`` in range 1 as
+capacitance in fF and loss tangent G/(wC), with every control through a kit
+buffer, so the gate nets see a buffer's output resistance. A search at
+100 MHz and a conversion at 2 GHz see the same code differently, by about
+1.5 fF at code 63 at ss_cold, and more at the third and fifth harmonics.
+
+========  ====  ===========  ===========  ===========  ===========  ===========
+Corner    Code  0.1 GHz      1 GHz        2 GHz        6 GHz        10 GHz
+========  ====  ===========  ===========  ===========  ===========  ===========
+tt        0     132.0 0.002  131.7 0.022  130.8 0.042  126.3 0.095  122.6 0.134
+tt        32    262.9 0.002  262.7 0.019  262.3 0.037  258.1 0.108  251.1 0.175
+tt        63    389.7 0.002  389.5 0.019  388.9 0.039  383.3 0.115  372.8 0.190
+ss_cold   0     139.9 0.003  139.4 0.028  138.1 0.052  132.3 0.118  127.1 0.170
+ss_cold   32    285.0 0.003  284.7 0.025  283.8 0.050  276.2 0.146  263.5 0.236
+ss_cold   63    425.5 0.003  425.1 0.026  424.0 0.053  412.9 0.157  392.8 0.258
+ss_hot    0     141.3 0.003  140.6 0.031  139.1 0.057  132.7 0.127  126.7 0.183
+ss_hot    32    285.7 0.003  285.3 0.029  284.3 0.057  274.5 0.166  258.7 0.267
+ss_hot    63    425.7 0.003  425.2 0.030  423.7 0.061  409.2 0.180  383.7 0.294
+ff_cold   0     123.2 0.002  122.9 0.018  122.3 0.034  118.8 0.080  115.8 0.110
+ff_cold   32    240.3 0.001  240.2 0.014  240.0 0.027  237.6 0.079  233.8 0.129
+ff_cold   63    353.8 0.001  353.7 0.014  353.4 0.028  350.6 0.083  345.3 0.138
+========  ====  ===========  ===========  ===========  ===========  ===========
+
+Range 0 follows the same pattern at about half the capacitance. At code 63
+its loss tangent at 2 GHz is 0.034 at tt, 0.046 at ss_cold, 0.052 at ss_hot
+and 0.025 at ff_cold, and 0.16 to 0.24 at 10 GHz. The floor pin reads
+78.8 fF at tt, 81.0 at ss_cold, 82.6 at ss_hot and 75.6 at ff_cold.
+
+What remains is mostly the on switches' channel. Wider switches would cost
+reach, and a decoupling capacitor on each gate net inside the bank would take
+out the part set by the driving buffers (about a third of the loss at code 0
+with kit buffers in ``bank``).
 
 **Operating point lost at ss_cold in range 1.** The range 1 cells first had a
 range switch and a bit switch in series. With the range switch on and the bit

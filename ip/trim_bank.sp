@@ -108,11 +108,13 @@ xfh1s fh1 vss vss vss sg13_lv_nmos w=0.6u l=0.13u
 * range gate
 * A pass gate hands the bit on while range is high, and a pull-down holds the
 * output low while range is low. A NAND and inverter left the NAND's series
-* node floating with both inputs low, which needed gmin stepping.
+* node floating with both inputs low, which needed gmin stepping. The pass
+* gate and pull-down are 2 um because the switches' gate overlap couples ref
+* into this node, and a minimum gate's resistance there made the bank lossy.
 .subckt trim_and out a b vdd vss
 xni b_bar b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpi b_bar b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xnp out b a vss sg13_lv_nmos w=0.3u l=0.13u
-xpp out b_bar a vdd sg13_lv_pmos w=0.3u l=0.13u
-xnd out b_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnp out b a vss sg13_lv_nmos w=2u l=0.13u
+xpp out b_bar a vdd sg13_lv_pmos w=2u l=0.13u
+xnd out b_bar vss vss sg13_lv_nmos w=2u l=0.13u
 .ends trim_and

@@ -80,6 +80,58 @@ def test_coverage_refuses_a_reversed_bank():
         post.coverage(coverage_log(balance=140, step=-2.2, half=0.5), 0)
 
 
+# bank
+
+def bank_log(step=2.0, floor=80.0, shifts=None, tangent=0.05, order=1):
+    """Admittance rows of a bank whose capacitance is floor + code * step fF plus shifts by code."""
+    shifts = shifts or {}
+    lines = []
+    for code in (0, 15, 16, 31, 32, 47, 48, 63):
+        for rounding in (0, 1):
+            for frequency in (1e8, 1e9, 2e9, 6e9, 1e10):
+                farads = (floor + code * step + rounding * step / 2 + shifts.get(code, 0.0)) * 1e-15
+                imaginary = 2 * np.pi * frequency * farads
+                lines.append(f"bank_admittance {code} {rounding} {frequency:g} {tangent * imaginary:.12g} "
+                             f"{imaginary:.12g} 0 {2 * np.pi * frequency * floor * 1e-15:.12g}")
+    return "\n".join(lines[::order])
+
+
+def test_bank_of_a_known_bank():
+    found = post.bank(bank_log(step=2.0, floor=80.0, tangent=0.05))
+    assert found["step_ff"] == pytest.approx(2.0, abs=1e-9)
+    assert found["dnl_step"] == pytest.approx([0, 0, 0], abs=1e-9)
+    assert found["cap_ff_code32_2ghz"] == pytest.approx(144.0, abs=1e-6)
+    assert found["cap_ff_code0_0p1ghz"] == pytest.approx(80.0, abs=1e-6)
+    assert found["loss_tangent_code63_10ghz"] == pytest.approx(0.05, abs=1e-9)
+    assert found["floor_cap_ff_6ghz"] == pytest.approx(80.0, abs=1e-6)
+    assert found["floor_loss_tangent_6ghz"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bank_dnl_at_each_carry_in_either_order():
+    # code 16 sits 0.1 fF high and code 32 0.3 fF low, against a 2 fF step
+    shifts = {16: 0.1, 32: -0.3}
+    for order in (1, -1):
+        found = post.bank(bank_log(step=2.0, shifts=shifts, order=order))
+        assert found["dnl_step"] == pytest.approx([0.05, 0.15, 0.0], abs=1e-9)
+    found = post.bank(bank_log(step=2.0, shifts={16: -0.3, 32: 0.1}))
+    assert found["dnl_step"] == pytest.approx([0.15, 0.05, 0.0], abs=1e-9)
+
+
+def test_bank_refuses_a_missing_code_and_a_garbled_line():
+    text = "\n".join(line for line in bank_log().split("\n") if not line.startswith("bank_admittance 47 "))
+    with pytest.raises(MeasurementError, match="no admittance"):
+        post.bank(text)
+    with pytest.raises(MeasurementError, match="not a number"):
+        post.bank(bank_log() + "\nbank_admittance 63 0 1e8 1e-6 two 0 1e-5")
+    with pytest.raises(MeasurementError, match="no line begins"):
+        post.bank("nothing\n")
+
+
+def test_bank_refuses_a_reversed_bank():
+    with pytest.raises(MeasurementError, match="below code 0"):
+        post.bank(bank_log(step=-1.0, floor=150.0))
+
+
 # search
 
 def test_rising_edges_interpolate():
