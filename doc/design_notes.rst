@@ -122,7 +122,7 @@ and 0.025 at ff_cold, and 0.16 to 0.24 at 10 GHz. The floor pin reads
 
 What remains is mostly the on switches' channel. Wider switches would cost
 reach, and a decoupling capacitor on each gate net inside the bank would take
-out the part set by the driving buffers (about a third of the loss at code 0
+out the part set by the driving buffers (about two thirds of the loss at code 0
 with kit buffers in ``bank``).
 
 **Operating point lost at ss_cold in range 1.** The range 1 cells first had a
