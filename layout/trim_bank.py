@@ -9,10 +9,10 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-    "tv2": (133, 0), "tm2": (134, 0),
+
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-PIN_LAYERS = {"m1": 8, "m2": 10, "m3": 30, "tm1": 126, "tm2": 134}
+PIN_LAYERS = {"m1": 8, "m2": 10, "m3": 30, "tm1": 126}
 
 devices = {}
 
@@ -44,9 +44,10 @@ def via(cell, lower, x, y):
 
 
 # unit array
-# A tile is 3.2 um wide, for a vss line on Metal5 between the plates, and
-# 4.8 um tall, for six gate tracks on Metal2 under the plates.
-PITCH_X, PITCH_Y = 3.2, 4.8
+# A tile is 4.4 um wide, for a thin vss line on Metal5 half-way between the
+# plates, and 9.6 um tall, for a Metal2 track of every gate net in every
+# row, so that every plate sees the same wiring below it.
+PITCH_X, PITCH_Y = 4.4, 9.6
 COLUMNS, ROWS = 14, 15
 SWITCH_X, SWITCH_Y = 0.3, 0.75
 CAP_X, CAP_Y = SWITCH_X + 0.5, 1.2
@@ -54,23 +55,35 @@ STACK_X, STACK_Y = SWITCH_X + 1.12, 1.05
 GATE_X = SWITCH_X + 0.405
 TRACK_Y, TRACK_PITCH = 1.95, 0.48
 
-# Gate of each inner unit, by inner row from the bottom. The rows above the
-# centre row mirror those below it end to end, so every bit's centroid is the
-# array's centre. Bit 5 fills the outer rows, bit 4 the next, the small bits
-# and the half elements sit on the centre row, and vss marks the dummy switch
-# beside each half element's lower unit.
-LOWER_ROWS = [
-    ["rt5", "t5", "rt5", "t5", "range", "rt5", "t5", "range", "rt5", "t5", "rt5", "t5"],
-    ["t5", "rt5", "t5", "rt5", "range", "t5", "rt5", "range", "t5", "rt5", "t5", "rt5"],
-    ["t5", "rt5"] * 6,
-    ["range", "t4", "rt4", "range", "t4", "rt4", "rt4", "t4", "range", "rt4", "t4", "range"],
-    ["rt3", "t4", "rt4", "t4", "rt4", "rt3", "rt3", "rt4", "t4", "rt4", "t4", "rt3"],
-    ["t3", "range", "t2", "rt2", "t3", "t1", "rt1", "t3", "rt2", "t2", "range", "t3"],
-]
-CENTRE_ROW = ["vss", "round", "range", "range", "range", "t0", "rt0", "range", "range", "range", "rround", "vss"]
-GATES = LOWER_ROWS + [CENTRE_ROW] + [row[::-1] for row in LOWER_ROWS[::-1]]
-TRACKS = [sorted(set(row)) for row in GATES]
-HALF_LOWER = [(7, 1), (7, 12)]
+# Gate of each inner unit, by inner row from the bottom. Units sit in
+# side-by-side pairs of one gate, because a plate still couples to the plates
+# beside it through the vss line, and only a neighbour that switches with it
+# leaves its floor alone. A pair and the pair opposite it through the array's
+# centre share a gate, so every bit's centroid is the centre. A seeded search
+# placed the pairs so that each bit holds its share of edge and central
+# places, and so that each major carry changes about as many boundaries
+# between an on and an off plate as an average step does. The smallest bits
+# and the half elements sit on the centre row, each half element's lower unit
+# (its dummy switch on vss) at the left, where its top plate joins the vss
+# ring. The right column of the ring collects ref.
+GATES = [row.split() for row in [
+    "rt4 rt4 rt5 rt5 t3 t3 rt3 rt3 t5 t5 range range",
+    "rt3 rt3 t5 t5 range range rt5 rt5 t4 t4 t5 t5",
+    "t4 t4 range range rt4 rt4 t4 t4 rt5 rt5 rt5 rt5",
+    "t2 t2 t5 t5 range range range range rt5 rt5 t5 t5",
+    "t3 t3 t4 t4 rt4 rt4 rt5 rt5 t5 t5 rt5 rt5",
+    "vss rround rt5 rt5 t5 t5 t5 t5 rt2 rt2 rt4 rt4",
+    "vss round rt1 range t1 t0 rt0 t1 range rt1 range range",
+    "rt4 rt4 rt2 rt2 t5 t5 t5 t5 rt5 rt5 range range",
+    "rt5 rt5 t5 t5 rt5 rt5 rt4 rt4 t4 t4 t3 t3",
+    "t5 t5 rt5 rt5 range range range range t5 t5 t2 t2",
+    "rt5 rt5 rt5 rt5 t4 t4 rt4 rt4 range range t4 t4",
+    "t5 t5 t4 t4 rt5 rt5 range range t5 t5 rt3 rt3",
+    "range range t5 t5 rt3 rt3 t3 t3 rt5 rt5 rt4 rt4",
+]]
+TRACKS = ["t0", "t1", "t2", "t3", "t4", "t5", "rt0", "rt1", "rt2", "rt3", "rt4", "rt5",
+          "round", "rround", "range", "vss"]
+HALF_LOWER = [(6, 1), (7, 1)]
 
 
 def tile(cell, column, row, gate_track):
@@ -95,12 +108,13 @@ def tile(cell, column, row, gate_track):
     via(cell, ("m1", "m5"), x + STACK_X, y + STACK_Y)
 
 
-def dummy(cell, column, row):
-    """A ring unit: the plate alone, both its plates on vss."""
+def dummy(cell, column, row, grounded):
+    """A ring unit: the plate alone, both its plates on vss, or on ref in the collecting column."""
     x, y = column * PITCH_X, row * PITCH_Y
     place(cell, device("cmim", w="1.25u", l="1.25u"), x + CAP_X, y + CAP_Y)
-    rect(cell, "m1", x + STACK_X - 0.2, y + 0.15, x + STACK_X + 0.2, y + STACK_Y + 0.2)
-    via(cell, ("m1", "m5"), x + STACK_X, y + STACK_Y)
+    if grounded:
+        rect(cell, "m1", x + STACK_X - 0.2, y + 0.15, x + STACK_X + 0.2, y + STACK_Y + 0.2)
+        via(cell, ("m1", "m5"), x + STACK_X, y + STACK_Y)
 
 
 def unit_array():
@@ -121,74 +135,66 @@ def unit_array():
             inner = 1 <= column < COLUMNS - 1 and 1 <= row < ROWS - 1
             if inner:
                 net = GATES[row - 1][column - 1]
-                tile(cell, column, row, TRACKS[row - 1].index(net))
+                tile(cell, column, row, TRACKS.index(net))
             else:
-                dummy(cell, column, row)
+                dummy(cell, column, row, column < COLUMNS - 1 or row in (0, ROWS - 1))
 
         # gate tracks, out to the right edge
         if 1 <= row < ROWS - 1:
-            for index in range(len(TRACKS[row - 1])):
+            for index in range(len(TRACKS)):
                 track_y = y + TRACK_Y + TRACK_PITCH * index
                 rect(cell, "m2", PITCH_X, track_y - 0.13, width, track_y + 0.13)
 
     # vss spine that joins the rails
     rect(cell, "m1", -1.0, 0, -0.4, height - PITCH_Y + 0.3)
 
-    # Metal5 grid on vss between the plates, tied to the rails in every row.
-    # Without it a plate coupled to its neighbours' plates, so its off floor
-    # depended on whether they were on, and the DNL on extraction reached a step.
+    # Metal5 grid on vss half-way between the plates, tied to the rails in
+    # every row. Without it a plate coupled to its neighbours' plates, so its
+    # off floor depended on whether they were on, and the DNL on extraction
+    # reached a step. Lines close to the plates cost reach instead.
     plate_right = CAP_X + 1.85
+    gap = PITCH_X - 2.45
     for column in range(COLUMNS - 1):
-        x = column * PITCH_X + plate_right + 0.24
-        rect(cell, "m5", x, 0, x + 0.27, height - PITCH_Y + 0.3)
+        x = column * PITCH_X + plate_right + gap / 2
+        rect(cell, "m5", x - 0.1, 0, x + 0.1, height - PITCH_Y + 0.3)
         for row in range(ROWS):
-            via(cell, ("m1", "m5"), x + 0.135, row * PITCH_Y + 0.15)
+            rect(cell, "m5", x - 0.1, row * PITCH_Y - 0.05, x + 0.1, row * PITCH_Y + 0.35)
+            via(cell, ("m1", "m5"), x, row * PITCH_Y + 0.15)
     for row in range(ROWS - 1):
-        y = row * PITCH_Y + CAP_Y + 1.85 + 1.025
-        rect(cell, "m5", 0, y, width, y + 0.3)
+        y = row * PITCH_Y + CAP_Y + 1.85 + (PITCH_Y - 2.45) / 2
+        rect(cell, "m5", 0, y - 0.15, width, y + 0.15)
 
     # half elements: each lower unit's plate joins its partner's on Metal4
     for row, column in HALF_LOWER:
-        partner = column + 1 if column == 1 else column - 1
-        left, right = sorted((column, partner))
         y = row * PITCH_Y + STACK_Y
-        rect(cell, "m4", left * PITCH_X + STACK_X - 0.2, y - 0.2, right * PITCH_X + STACK_X + 0.2, y + 0.2)
+        rect(cell, "m4", column * PITCH_X + STACK_X - 0.2, y - 0.2, (column + 1) * PITCH_X + STACK_X + 0.2, y + 0.2)
 
-    # TopMetal1: a stripe along each inner row for the top plates, and a vss
-    # ring over the dummies, tied to their bottom plates through TopVia1
+    # TopMetal1: a stripe along each inner row for the top plates, as tall as
+    # the bottom plates so that it screens them from above, ending on
+    # the right column of the ring, whose dummies are tied to it through
+    # TopVia1. The rest of the ring is on vss, tied to its dummies' plates.
     pad_low, pad_high = CAP_Y - 0.005, CAP_Y + 1.255
-    stripe_low, stripe_high = pad_low - 0.19, pad_high + 0.19
-    for row in range(1, ROWS - 1):
-        y = row * PITCH_Y
-        first = 2 if row == HALF_LOWER[0][0] else 1
-        last = COLUMNS - 3 if row == HALF_LOWER[0][0] else COLUMNS - 2
-        rect(cell, "tm1", first * PITCH_X + CAP_X - 0.005, y + stripe_low,
-             last * PITCH_X + CAP_X + 1.255, y + stripe_high)
+    stripe_low, stripe_high = pad_low - 0.8, pad_high + 0.8
+    lower_rows = [row for row, _ in HALF_LOWER]
     left_outer = CAP_X - 0.95
     right_outer = (COLUMNS - 1) * PITCH_X + CAP_X + 2.2
+    for row in range(1, ROWS - 1):
+        y = row * PITCH_Y
+        first = 2 if row in lower_rows else 1
+        rect(cell, "tm1", first * PITCH_X + CAP_X - 0.005, y + stripe_low, right_outer, y + stripe_high)
     for row in (0, ROWS - 1):
         rect(cell, "tm1", left_outer, row * PITCH_Y + stripe_low, right_outer, row * PITCH_Y + stripe_high)
     rect(cell, "tm1", left_outer, stripe_low, CAP_X + 1.255, (ROWS - 1) * PITCH_Y + stripe_high)
-    rect(cell, "tm1", (COLUMNS - 1) * PITCH_X + CAP_X - 0.005, stripe_low, right_outer,
-         (ROWS - 1) * PITCH_Y + stripe_high)
+    rect(cell, "tm1", (COLUMNS - 1) * PITCH_X + CAP_X - 0.005, PITCH_Y + stripe_low, right_outer,
+         (ROWS - 2) * PITCH_Y + stripe_high)
     for row, column in HALF_LOWER:
-        x1 = CAP_X + 1.255 if column == 1 else (COLUMNS - 2) * PITCH_X + CAP_X - 0.005
-        x2 = PITCH_X + CAP_X + 1.255 if column == 1 else (COLUMNS - 1) * PITCH_X + CAP_X - 0.005
-        rect(cell, "tm1", x1, row * PITCH_Y + stripe_low, x2, row * PITCH_Y + stripe_high)
+        rect(cell, "tm1", CAP_X + 1.255, row * PITCH_Y + stripe_low, PITCH_X + CAP_X + 1.255, row * PITCH_Y + stripe_high)
     for row in range(1, ROWS - 1):
         y = row * PITCH_Y + CAP_Y + 0.42
         rect(cell, "tv1", CAP_X - 0.5, y, CAP_X - 0.08, y + 0.42)
         x = (COLUMNS - 1) * PITCH_X + CAP_X
         rect(cell, "tv1", x + 1.33, y, x + 1.75, y + 0.42)
-
-    # TopMetal2 spine over the centre column, down onto every stripe
-    spine_x = (COLUMNS // 2) * PITCH_X + CAP_X + 0.625
-    rect(cell, "tm2", spine_x - 1.1, PITCH_Y + CAP_Y - 0.5, spine_x + 1.1, height + 1.0)
-    for row in range(1, ROWS - 1):
-        y = row * PITCH_Y + CAP_Y + 0.625
-        rect(cell, "tm1", spine_x - 0.95, y - 0.95, spine_x + 0.95, y + 0.95)
-        rect(cell, "tv2", spine_x - 0.45, y - 0.45, spine_x + 0.45, y + 0.45)
-    return cell, spine_x, height + 1.0
+    return cell, right_outer - 1.0, (ROWS // 2) * PITCH_Y + CAP_Y + 0.625
 
 
 # range gate
@@ -263,7 +269,7 @@ def range_gate():
 
 # top cell
 top = layout.create_cell("trim_bank")
-array, spine_x, spine_top = unit_array()
+array, ref_x, ref_y = unit_array()
 width, height = COLUMNS * PITCH_X, ROWS * PITCH_Y
 place(top, array, 0, 0)
 place(top, array, -2.0, 0, mirror=True)
@@ -280,7 +286,7 @@ for name, x in bus_x.items():
 
 # bank tracks to their buses
 for row in range(1, ROWS - 1):
-    for index, net in enumerate(TRACKS[row - 1]):
+    for index, net in enumerate(TRACKS):
         y = row * PITCH_Y + TRACK_Y + TRACK_PITCH * index
         rect(top, "m2", width, y - 0.13, bus_x[net] + 0.2, y + 0.13)
         rect(top, "v2", bus_x[net] - 0.095, y - 0.095, bus_x[net] + 0.095, y + 0.095)
@@ -299,7 +305,7 @@ for row in range(ROWS):
     rect(top, "m1", strap_x - 0.2, y - 0.15, -2.0 - width, y + 0.15)
     via(top, ("m1", "m3"), strap_x, y)
     if 1 <= row < ROWS - 1:
-        for index in range(len(TRACKS[row - 1])):
+        for index in range(len(TRACKS)):
             y = row * PITCH_Y + TRACK_Y + TRACK_PITCH * index
             rect(top, "m2", strap_x - 0.2, y - 0.13, -2.0 - width, y + 0.13)
             rect(top, "v2", strap_x - 0.095, y - 0.095, strap_x + 0.095, y + 0.095)
@@ -325,8 +331,8 @@ def label(name, metal, x, y):
     top.shapes(layout.layer(PIN_LAYERS[metal], 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
 
-label("ref", "tm2", spine_x, spine_top - 0.5)
-label("floor", "tm2", -2.0 - spine_x, spine_top - 0.5)
+label("ref", "tm1", ref_x, ref_y)
+label("floor", "tm1", -2.0 - ref_x, ref_y)
 for name in ["t0", "t1", "t2", "t3", "t4", "t5", "round", "range", "vdd", "vss"]:
     label(name, "m3", bus_x[name], height - 0.5)
 
