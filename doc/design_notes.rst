@@ -148,6 +148,48 @@ series at ss_cold needs it too, and so does the IF amplifier alone at tt. The
 bank alone, with ideal sources on its inputs, converges directly at ss_cold
 in both ranges with codes 0 and 63.
 
+Trim bank layout
+----------------
+
+The bank is drawn by ``layout/trim_bank.py`` as an array of 12 by 13 unit
+tiles inside a ring of dummy units, with the floor replica as the same array
+mirrored beside it. Each tile holds a unit's plate over its own switch, whose
+drain climbs to the plate through a via stack and whose gate reaches a Metal2
+track of its net. ``signoff run signoff/trim_bank.toml`` judges the DNL of the
+extracted bank in ``bank``. The figures below come from that bench on the
+extraction.
+
+**Plates that coupled to their neighbours.** The first array had tiles
+2.9 um wide, which left 0.45 um between bottom plates. Each plate coupled
+about 0.75 fF to the plates beside it. An off plate next to an on plate sees
+that coupling as floor, and next to an off plate it does not, so the floor
+moved with the code and the DNL reached 1.01 steps at ff_cold in range 0.
+Vss lines on Metal5 0.24 um from the plates cut the DNL to 0.20 but doubled
+the plates' load, and the step fell to 1.54 fF at tt in range 0, which left
+the top of range 1 at ff_cold near 204 fF against the 256 fF that the reach
+row asks for. The tiles are now 4.4 um wide with a thin vss line half-way
+between plates, a vss line between rows, and TopMetal1 over the whole plate,
+which puts part of the plate's load on ref, where it adds to the unit.
+
+**Plates with different surroundings.** With the lines in place the DNL was
+still 0.09 steps. Rows carried only the gate tracks of their own bits, and
+bit 5 sat in the outer rows, so the bits' plates saw different wiring, a few
+aF apart per plate. Every row now carries a track of every gate net, and the
+units are spread so that each bit holds its share of edge and central
+places. That gave 0.054 steps at ff_cold in range 1. The rest was the
+remaining 0.02 fF between side-by-side plates. Units now sit in side-by-side
+pairs of one gate, and a seeded search placed the pairs so that each major
+carry changes about as many boundaries between on and off plates as an
+average step. The largest DNL is 0.047 steps (ff_cold, range 0, the carry
+from 31 to 32), and every corner passes.
+
+**Reach on the extraction.** Each drawn plate carries about 0.9 fF of
+wiring to vss and the gate tracks, against the 0.15 fF of the scratch check,
+and 0.29 fF more to ref, which adds to the unit. In ``bank`` on
+the extraction, code 63 in range 1 at ff_cold sits 258 fF above the floor
+pin, 11 % of the span above full scale, and code 0 in range 1 at ss_cold sits
+55 fF above it, 16 % below air.
+
 Measurement
 -----------
 

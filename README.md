@@ -86,6 +86,11 @@ Two commands set up and check everything on a machine with the tools below:
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
 which names what is not built or not met yet, with the reason.
 
+The trim bank is drawn. Its layout is built and judged on its own (DRC, LVS,
+and the DNL of the extracted bank at every corner in the bank bench):
+
+    make build/gds/trim_bank.gds && signoff run signoff/trim_bank.toml
+
 ## Tools
 
 The project needs signoff (the sign-off command installed on this machine,
@@ -107,4 +112,5 @@ waveforms alias nothing.
 | bilharm/ | the Python measurement code that each deck's post runs |
 | tests/ | pytest tests, Icarus benches (tests/rtl/), planted faults (tests/faults/) |
 | signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | one klayout.db script a drawn cell |
 | doc/ | design review table and design notes |
