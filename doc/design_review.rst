@@ -64,7 +64,9 @@ First reading
      - Bank DNL under 0.05 step and a zero-imbalance input under 0.1 fF.
      - ``search`` prints the zero-imbalance value in fF (row ``comp_zero``),
        which reads 0.002 to 1.08 fF and stands in ``signoff/pending``. The
-       bank's DNL is not printed yet.
+       ``bank`` bench prints the bank's DNL at the major carries (row
+       ``bank_dnl`` on the schematic, ``bank_dnl_drawn`` on the extraction in
+       ``signoff/trim_bank.toml``).
    * - DR6
      - Offsets are invisible to the residual row, which runs without mismatch.
      - major
@@ -123,9 +125,10 @@ Second reading
      - A range capacitor on ref and the off cells' floor put code 0 above air
        (84.7 fF against 80 fF in range 1, 35 to 37 fF against 30 fF in range 0).
      - blocker
-     - No range capacitor on ref. A never-switched replica of the whole bank's
-       floor, range switches included, sits on the sense arm, so code 0
-       balances an empty sense pin in both ranges.
+     - No range capacitor on ref. A never-switched replica of every element of
+       the bank, drawn beside it in the bank cell, sits on the sense arm, so
+       code 0 balances an empty sense pin in range 0. Range 1 later gained
+       range units on ref (DR24).
      - ``coverage`` prints the balance points of codes 0 and 63 in fF.
    * - DR13
      - AC coupling into the comparator leaves a settling tail at the next strobe.
@@ -198,3 +201,36 @@ Cases from a later reading
      - major
      - Not built yet. A kit clock-gating cell under a static search enable.
      - Not run yet.
+
+Cases from the first cut
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - With 0.15 fF on every unit's bottom plate, code 63 of range 1 at ff_cold
+       sits only 2.2 fF above full scale, while code 0 balances near 0 fF, far
+       below air. The floor replica was one instance of 126 units.
+     - major
+     - 26 range units switched onto ref by range, with their replica, and rows
+       of 10 % of the span beyond each end. The replica is now part of the
+       bank and drawn as an identical array beside it.
+     - ``coverage`` rows ``cov_air_reach`` and ``cov_full_reach`` on the
+       schematic. The scratch run with 0.15 fF per plate and the extracted
+       bank in ``bank`` are recorded in the design notes. ``coverage`` on the
+       extracted bank is not part of any configuration yet.
+   * - DR26
+     - The 0.3 um switches make the reference lossy above 1 GHz (loss tangent
+       0.10 at 2 GHz at code 63, ss_cold).
+     - major
+     - 0.6 um switches, the widest the reach allows, and 2 um output devices
+       in the range gate. What remains is recorded for the model.
+     - ``bank`` prints capacitance and loss tangent at ref against code and
+       frequency at every corner. The model is not built yet.
