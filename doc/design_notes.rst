@@ -185,10 +185,28 @@ from 31 to 32), and every corner passes.
 
 **Reach on the extraction.** Each drawn plate carries about 0.9 fF of
 wiring to vss and the gate tracks, against the 0.15 fF of the scratch check,
-and 0.29 fF more to ref, which adds to the unit. In ``bank`` on
-the extraction, code 63 in range 1 at ff_cold sits 258 fF above the floor
-pin, 11 % of the span above full scale, and code 0 in range 1 at ss_cold sits
-55 fF above it, 16 % below air.
+and 0.29 fF more to ref, which adds to the unit. ``coverage`` was run by hand
+on a scratch copy of ``signoff/bilharm.toml`` that takes the bank from its
+layout. The smallest reach is 11.2 % above full scale at ff_cold and 16.1 %
+below air at ss_cold, both in range 1, so the rows hold with little room at
+the top. The half step reads 0.464 to 0.471 there, against 0.50 on the
+schematic, because the half element's middle node carries two plates and the
+strap between them.
+
+=========  =====  ===========  ============  ==========  ===========  ==========
+Corner     Range  Code 0 (fF)  Code 63 (fF)  Step (fF)   Reach (%)    Half step
+=========  =====  ===========  ============  ==========  ===========  ==========
+tt         0      0.16         119.8         1.899       59.7, 79.6   0.470
+tt         1      49.2         288.0         3.791       19.2, 30.0   0.466
+ss_cold    0      0.09         132.6         2.104       59.8, 105.3  0.470
+ss_cold    1      54.3         319.0         4.201       16.1, 49.4   0.466
+ss_hot     0      0.04         132.1         2.095       59.9, 104.1  0.468
+ss_hot     1      54.0         317.7         4.186       16.3, 48.5   0.464
+ff_cold    0      0.22         107.4         1.701       59.6, 54.7   0.470
+ff_cold    1      44.2         257.9         3.393       22.4, 11.2   0.465
+=========  =====  ===========  ============  ==========  ===========  ==========
+
+Reach is given below air, then above full scale, as shares of the span.
 
 Measurement
 -----------
