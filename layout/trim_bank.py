@@ -9,10 +9,9 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-PIN_LAYERS = {"m1": 8, "m2": 10, "m3": 30, "tm1": 126}
+PIN_LAYERS = {"m3": 30, "tm1": 126}
 
 devices = {}
 
@@ -33,10 +32,11 @@ def place(cell, child, x, y, mirror=False):
     cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
 
 
-def via(cell, lower, x, y):
-    """Stack of vias from metal `lower` up to Metal5 or the named metal, centred at x, y."""
+def via(cell, metals, x, y):
+    """Stack of vias between two metals, with landing pads below Metal5, centred at x, y."""
     stack = ["m1", "m2", "m3", "m4", "m5"]
-    for bottom, top in zip(stack[stack.index(lower[0]):stack.index(lower[1])], stack[stack.index(lower[0]) + 1:]):
+    first, last = stack.index(metals[0]), stack.index(metals[1])
+    for bottom, top in zip(stack[first:last], stack[first + 1:last + 1]):
         rect(cell, "v" + bottom[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         for metal in (bottom, top):
             if metal != "m5":
@@ -198,8 +198,8 @@ def unit_array():
 
 
 # range gate
-# Pass gate and pull-down on the left of each cell, the inverter for range_b
-# on its own column, ports out to the left on Metal2.
+# The inverter for range_b on the left, the pass pair in the middle and the
+# pull-down on the right, with the ports out to the left on Metal2.
 def range_gate():
     cell = layout.create_cell("trim_and")
     nmos_y, pmos_y = 0.8, 4.6
@@ -274,10 +274,10 @@ width, height = COLUMNS * PITCH_X, ROWS * PITCH_Y
 place(top, array, 0, 0)
 place(top, array, -2.0, 0, mirror=True)
 
-# buses on Metal3 right of the bank, one a gate net
+# buses on Metal3 right of the bank, one for each gate net and supply
 BUSES = ["t0", "t1", "t2", "t3", "t4", "t5", "rt0", "rt1", "rt2", "rt3", "rt4", "rt5",
          "round", "rround", "range", "vss", "vdd"]
-bus_x = {name: width + 1.0 + 0.6 * index for name, index in zip(BUSES, range(len(BUSES)))}
+bus_x = {name: width + 1.0 + 0.6 * index for index, name in enumerate(BUSES)}
 gate, gate_ports = range_gate()
 GATE_PITCH = 8.0
 bottom = -7 * GATE_PITCH - 1.0
