@@ -232,7 +232,7 @@ minutes a run at 2 GHz.
 
 **Bank written unit by unit.** The drawn bank gives every unit its own
 plate, so the schematic must too, or LVS cannot match it. That is 624
-devices in place of about 60 instances with a multiplier, and every bench
+devices in place of 68 instances with a multiplier, and every bench
 that holds the bank slows down. ``coverage`` at tt in range 1 took 42.5 CPU
 seconds against 16.5 with the multiplied bank, and one ``search`` run at tt in
 range 1 took 34 CPU minutes.
