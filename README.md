@@ -65,7 +65,7 @@ row and part still open, with its reason.
 |---|---|---|
 | drive_buffer | clk dp dn vdd vss | Five-stage tapered inverter chains with cross-coupled pairs that align dp and dn |
 | bridge | dp dn sense ref outp outn range vdd vss | Four 200 fF arms and four 200 fF couplings, 50 kohm discharge on each arm node, and dummy loads |
-| trim_bank | ref floor t0 t1 t2 t3 t4 t5 round range vdd vss | Binary bank of 2.54 fF unit cells on bottom-plate switches, a second set for range 1, half-step elements for round, and on floor a replica of every element with its switch off |
+| trim_bank | ref floor t0 t1 t2 t3 t4 t5 round range vdd vss | Binary bank of 2.54 fF unit cells on 0.6 um bottom-plate switches, a second set and 26 fixed units for range 1, half-step elements for round, and on floor a replica of every element with its switch off |
 | mixer | rfp rfn lop lon ifp ifn vss | 0.8 kohm input resistors ahead of a 16 um NMOS quad, whose IF side is the amplifier's summing nodes |
 | lo_buffer | clk lop lon vdd vss | The drive buffer's topology, sized for the quad's gates |
 | if_amp | inp inn outp outn vdd vss | Fully differential two-stage Miller amplifier, R_f 10 kohm with 0.16 pF, continuous-time CMFB, constant-gm bias with start-up |
