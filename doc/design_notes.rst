@@ -43,6 +43,87 @@ through the switch. ``coverage`` reads 0.52 and 0.50 of a step at codes 0 and
 **Floor of the off cells.** Each off cell still shows about 0.27 fF through its
 switch, about 37 fF for the whole bank. A replica of the bank at code 0 sits on
 the sense arm, so code 0 balances an empty sense pin (-0.1 fF in ``coverage``).
+The replica first lived in the bridge as one instance of 126 units, which
+would not be drawn, extracted or matched like the bank. It is now part of the
+bank cell, on its own floor pin, written instance by instance as the bank is.
+
+**Top of range 1 lost to plate parasitics.** With 0.15 fF added from every
+unit's bottom plate to vss (a scratch copy of the bank and replica standing in
+for the drawn plates), ``coverage`` at ff_cold put code 63 of range 1 at
+242.2 fF, 2.2 fF or 1.4 % of the span above full scale. Without it the margin
+was 16.1 fF. Code 0 balanced near 0 fF in both ranges, so 80 fF of range 1
+below air was never used. The reach rows now ask for 10 % of each range's
+span beyond air and beyond full scale. The bank gained 26 units that range
+switches onto ref, with their replica, so code 0 in range 1 sits near 52 fF at
+tt. With the wider switches below, the smallest reach with the 0.15 fF is
+15.3 % above full scale at ff_cold and 15.7 % below air at ss_cold, and the
+smallest without it is 14.2 % below air at ss_cold, all in range 1.
+
+**Half step read low in range 1.** ``coverage`` gave 0.44 of a step for the
+half element at ss_cold in range 1, while the bank alone gave 0.50 at its
+ref pin. The bridge's output is not a straight line in the sensor's
+capacitance, and straight lines between sweep points 20 fF apart put a
+balance up to 0.2 fF off, most where it falls mid-way between points. The
+balance point now comes from an exact fit of the bridge's bilinear response
+through the three nearest points, and ``coverage`` reads 0.495 to 0.499 at
+every corner in both ranges.
+
+**Half step that drifted over the corners.** The half element was a unit over
+a 2.95 fF capacitor to vss, which tracked the unit only while the switch's
+off junction stayed small beside the capacitors. With 0.6 um switches and a
+1.4 um lower capacitor, scratch ``coverage`` runs with the 0.15 fF plate load
+read 0.49 to 0.53 at ss_cold and 0.51 to 0.54 at ff_cold in range 0, before
+the balance point was fixed. The lower capacitor is now a unit with a dummy
+off switch beside it, so both sides of the middle carry the same junction and
+plate as a unit, and the ratio stays at one half. The bank alone reads 0.499
+at ss_cold in both ranges.
+
+**Lossy reference above 1 GHz.** With 0.3 um switches (about 3.1 kohm at
+ss_cold) the bank's loss tangent at ref at 2 GHz was 0.104 in range 0 and
+0.108 in range 1 at code 63 (``bank`` at ss_cold). The switches are now
+0.6 um, the widest that keeps the reach above with some room for the drawn
+plates (0.8 um left range 1 only about 10 % at both ends). A second source
+was the switches' gate overlap, which couples ref into the gate nets. A gate
+net held through a resistance turns that into loss, and the minimum-size range
+gate alone gave a loss tangent of 0.035 at code 0 and 2 GHz. Its pass gate and
+pull-down are now 2 um. At code 63 and 2 GHz the loss tangent is now 0.046 in
+range 0 and 0.053 in range 1 at ss_cold.
+
+**What the model must carry.** The bank at ref is a capacitance that falls
+with frequency and a loss tangent that grows with it, from the on switches'
+resistance and from the gate nets. The floor pin stays near lossless (loss
+tangent 0.0003 at 2 GHz). The table gives ``bank`` in range 1 as
+capacitance in fF and loss tangent G/(wC), with every control through a kit
+buffer, so the gate nets see a buffer's output resistance. A search at
+100 MHz and a conversion at 2 GHz see the same code differently, by about
+1.5 fF at code 63 at ss_cold, and more at the third and fifth harmonics.
+
+========  ====  ===========  ===========  ===========  ===========  ===========
+Corner    Code  0.1 GHz      1 GHz        2 GHz        6 GHz        10 GHz
+========  ====  ===========  ===========  ===========  ===========  ===========
+tt        0     132.0 0.002  131.7 0.022  130.8 0.042  126.3 0.095  122.6 0.134
+tt        32    262.9 0.002  262.7 0.019  262.3 0.037  258.1 0.108  251.1 0.175
+tt        63    389.7 0.002  389.5 0.019  388.9 0.039  383.3 0.115  372.8 0.190
+ss_cold   0     139.9 0.003  139.4 0.028  138.1 0.052  132.3 0.118  127.1 0.170
+ss_cold   32    285.0 0.003  284.7 0.025  283.8 0.050  276.2 0.146  263.5 0.236
+ss_cold   63    425.5 0.003  425.1 0.026  424.0 0.053  412.9 0.157  392.8 0.258
+ss_hot    0     141.3 0.003  140.6 0.031  139.1 0.057  132.7 0.127  126.7 0.183
+ss_hot    32    285.7 0.003  285.3 0.029  284.3 0.057  274.5 0.166  258.7 0.267
+ss_hot    63    425.7 0.003  425.2 0.030  423.7 0.061  409.2 0.180  383.7 0.294
+ff_cold   0     123.2 0.002  122.9 0.018  122.3 0.034  118.8 0.080  115.8 0.110
+ff_cold   32    240.3 0.001  240.2 0.014  240.0 0.027  237.6 0.079  233.8 0.129
+ff_cold   63    353.8 0.001  353.7 0.014  353.4 0.028  350.6 0.083  345.3 0.138
+========  ====  ===========  ===========  ===========  ===========  ===========
+
+Range 0 follows the same pattern at about half the capacitance. At code 63
+its loss tangent at 2 GHz is 0.034 at tt, 0.046 at ss_cold, 0.052 at ss_hot
+and 0.025 at ff_cold, and 0.16 to 0.24 at 10 GHz. The floor pin reads
+78.8 fF at tt, 81.0 at ss_cold, 82.6 at ss_hot and 75.6 at ff_cold.
+
+What remains is mostly the on switches' channel. Wider switches would cost
+reach, and a decoupling capacitor on each gate net inside the bank would take
+out the part set by the driving buffers (about two thirds of the loss at code 0
+with kit buffers in ``bank``).
 
 **Operating point lost at ss_cold in range 1.** The range 1 cells first had a
 range switch and a bit switch in series. With the range switch on and the bit
@@ -54,6 +135,78 @@ cell now has a single switch gated by a minimum-size AND of its bit and range,
 so every off plate sits on one off drain, as in range 0. The range 1 step came
 out at 4.5 fF at tt, twice the range 0 step, where the series switches had
 given 4.0 fF.
+
+**Range gate with a floating node.** The first range gate was a NAND and an
+inverter. With both inputs low the node between the NAND's series NMOS was
+held only by leakage. The gate is now a pass gate that hands the bit on while
+range is high, a pull-down that holds the output low while range is low and an
+inverter for range_b, so every node has a driven path in every state. The
+``coverage`` logs at ss_cold in both ranges hold no singular-matrix message.
+Each of their operating points still starts dynamic gmin stepping, which
+completes. That part is not the bank's, because a deck of two kit buffers in
+series at ss_cold needs it too, and so does the IF amplifier alone at tt. The
+bank alone, with ideal sources on its inputs, converges directly at ss_cold
+in both ranges with codes 0 and 63.
+
+Trim bank layout
+----------------
+
+The bank is drawn by ``layout/trim_bank.py`` as an array of 12 by 13 unit
+tiles inside a ring of dummy units, with the floor replica as the same array
+mirrored beside it. Each tile holds a unit's plate over its own switch, whose
+drain climbs to the plate through a via stack and whose gate reaches a Metal2
+track of its net. ``signoff run signoff/trim_bank.toml`` judges the DNL of the
+extracted bank in ``bank``. The figures below come from that bench on the
+extraction.
+
+**Plates that coupled to their neighbours.** The first array had tiles
+2.9 um wide, which left 0.45 um between bottom plates. Each plate coupled
+about 0.75 fF to the plates beside it. An off plate next to an on plate sees
+that coupling as floor, and next to an off plate it does not, so the floor
+moved with the code and the DNL reached 1.01 steps at ff_cold in range 0.
+Vss lines on Metal5 0.24 um from the plates cut the DNL to 0.20 but doubled
+the plates' load, and the step fell to 1.54 fF at tt in range 0, which left
+the top of range 1 at ff_cold near 204 fF against the 256 fF that the reach
+row asks for. The tiles are now 4.4 um wide with a thin vss line half-way
+between plates, a vss line between rows, and TopMetal1 over the whole plate,
+which puts part of the plate's load on ref, where it adds to the unit.
+
+**Plates with different surroundings.** With the lines in place the DNL was
+still 0.09 steps. Rows carried only the gate tracks of their own bits, and
+bit 5 sat in the outer rows, so the bits' plates saw different wiring, a few
+aF apart per plate. Every row now carries a track of every gate net, and the
+units are spread so that each bit holds its share of edge and central
+places. That gave 0.054 steps at ff_cold in range 1. The rest was the
+remaining 0.02 fF between side-by-side plates. Units now sit in side-by-side
+pairs of one gate, and a seeded search placed the pairs so that each major
+carry changes about as many boundaries between on and off plates as an
+average step. The largest DNL is 0.047 steps (ff_cold, range 0, the carry
+from 31 to 32), and every corner passes.
+
+**Reach on the extraction.** Each drawn plate carries about 0.9 fF of
+wiring to vss and the gate tracks, against the 0.15 fF of the scratch check,
+and 0.29 fF more to ref, which adds to the unit. ``coverage`` was run by hand
+on a scratch copy of ``signoff/bilharm.toml`` that takes the bank from its
+layout. The smallest reach is 11.2 % above full scale at ff_cold and 16.1 %
+below air at ss_cold, both in range 1, so the rows hold with little room at
+the top. The half step reads 0.464 to 0.471 there, against 0.50 on the
+schematic, because the half element's middle node carries two plates and the
+strap between them.
+
+=========  =====  ===========  ============  ==========  ===========  ==========
+Corner     Range  Code 0 (fF)  Code 63 (fF)  Step (fF)   Reach (%)    Half step
+=========  =====  ===========  ============  ==========  ===========  ==========
+tt         0      0.16         119.8         1.899       59.7, 79.6   0.470
+tt         1      49.2         288.0         3.791       19.2, 30.0   0.466
+ss_cold    0      0.09         132.6         2.104       59.8, 105.3  0.470
+ss_cold    1      54.3         319.0         4.201       16.1, 49.4   0.466
+ss_hot     0      0.04         132.1         2.095       59.9, 104.1  0.468
+ss_hot     1      54.0         317.7         4.186       16.3, 48.5   0.464
+ff_cold    0      0.22         107.4         1.701       59.6, 54.7   0.470
+ff_cold    1      44.2         257.9         3.393       22.4, 11.2   0.465
+=========  =====  ===========  ============  ==========  ===========  ==========
+
+Reach is given below air, then above full scale, as shares of the span.
 
 Measurement
 -----------
@@ -76,6 +229,13 @@ maximum step took about 2.6 ms a point and 330 points a nanosecond, some 16
 minutes for one 260 ns run. The default trapezoidal method with reltol 1e-3
 and a step of a 25th of the drive period needs a third of the points, about 5
 minutes a run at 2 GHz.
+
+**Bank written unit by unit.** The drawn bank gives every unit its own
+plate, so the schematic must too, or LVS cannot match it. That is 624
+devices in place of 68 instances with a multiplier, and every bench
+that holds the bank slows down. ``coverage`` at tt in range 1 took 42.5 CPU
+seconds against 16.5 with the multiplied bank, and one ``search`` run at tt in
+range 1 took 34 CPU minutes.
 
 Drive and LO buffers
 --------------------

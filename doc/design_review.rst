@@ -65,7 +65,9 @@ First reading
      - Bank DNL under 0.05 step and a zero-imbalance input under 0.1 fF.
      - ``search`` prints the zero-imbalance value in fF (row ``comp_zero``),
        which reads 0.002 to 1.08 fF and stands in ``signoff/pending``. The
-       bank's DNL is not printed yet.
+       ``bank`` bench prints the bank's DNL at the major carries (row
+       ``bank_dnl`` on the schematic, ``bank_dnl_drawn`` on the extraction in
+       ``signoff/trim_bank.toml``).
    * - DR6
      - Offsets are invisible to the residual row, which runs without mismatch.
      - major
@@ -124,9 +126,10 @@ Second reading
      - A range capacitor on ref and the off cells' floor put code 0 above air
        (84.7 fF against 80 fF in range 1, 35 to 37 fF against 30 fF in range 0).
      - blocker
-     - No range capacitor on ref. A never-switched replica of the whole bank's
-       floor, range switches included, sits on the sense arm, so code 0
-       balances an empty sense pin in both ranges.
+     - No range capacitor on ref. A never-switched replica of every element of
+       the bank, drawn beside it in the bank cell, sits on the sense arm, so
+       code 0 balances an empty sense pin in range 0. Range 1 later gained
+       range units on ref (DR24).
      - ``coverage`` prints the balance points of codes 0 and 63 in fF.
    * - DR13
      - AC coupling into the comparator leaves a settling tail at the next strobe.
@@ -236,13 +239,16 @@ single-corner runs confirmed each case below.
        10 GHz, over the change that a known sensor step makes there at
        100 MHz with the clocks running, at every corner. Pending.
    * - DR24
-     - With 0.15 fF on every unit's bottom plate, range 1 keeps 3.4 fF of
-       reach above full scale at ff_cold, and a replica drawn unlike the
-       bank would not track it.
+     - With 0.15 fF on every unit's bottom plate, code 63 of range 1 at ff_cold
+       sits only 2.2 fF above full scale, while code 0 balances near 0 fF, far
+       below air. The floor replica was one instance of 126 units.
      - major
-     - See the trim bank notes in doc/design_notes.rst.
-     - ``coverage`` rows on the reach in both ranges at every corner, on
-       the extracted bank once drawn.
+     - 26 range units switched onto ref by range, with their replica, and rows
+       of 10 % of the span beyond each end. The replica is now part of the
+       bank and drawn as an identical array beside it.
+     - ``coverage`` rows ``cov_air_reach`` and ``cov_full_reach`` at every
+       corner, on the extracted bank. The scratch run with 0.15 fF per plate
+       is recorded in the design notes.
    * - DR25
      - start enters the search logic unsynchronised and reset has no
        synchroniser, and the synthesised strobe's latency is not in the
@@ -252,12 +258,13 @@ single-corner runs confirmed each case below.
        bench, and stands in ``signoff/pending`` as ``search_logic_sync``.
      - Not run yet.
    * - DR26
-     - The 0.3 um bank switches make the reference lossy above 1 GHz
-       (wt 0.1 at 2 GHz at ss_cold).
+     - The 0.3 um switches make the reference lossy above 1 GHz (loss tangent
+       0.10 at 2 GHz at code 63, ss_cold).
      - major
-     - See the trim bank notes in doc/design_notes.rst.
-     - ``coverage`` prints the bank's admittance against frequency and
-       code at every corner.
+     - 0.6 um switches, the widest the reach allows, and 2 um output devices
+       in the range gate. What remains is recorded for the model.
+     - ``bank`` prints capacitance and loss tangent at ref against code and
+       frequency at every corner. The model is not built yet.
 
 The smaller points of the same reading are handled as follows. ``conv``'s
 stray tone with the LO running at 0.1 GHz has a row of its own,
