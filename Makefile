@@ -4,7 +4,7 @@ PYTHON_PACKAGES := numpy scipy pytest matplotlib
 SIGNOFF ?= signoff
 CONFIG := signoff/bilharm.toml
 # the drawn cells' own configurations first, so that the front end's verdict is the last line
-CONFIGS := signoff/bridge.toml signoff/mixer.toml signoff/crossed.toml $(CONFIG)
+CONFIGS := signoff/bridge.toml signoff/mixer.toml signoff/trim_bank.toml signoff/crossed.toml $(CONFIG)
 
 RTL := rtl/balance_search.sv rtl/balance_search_cosim.sv
 LAYOUT_CELLS := bridge trim_bank mixer
