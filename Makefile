@@ -13,7 +13,7 @@ KLAYOUT ?= klayout
 JOBS ?= $(shell nproc)
 CROSSED := sf_cold fs_cold ff_hot_low ss_cold_high ss_bcs ff_wcs
 
-.PHONY: all rtl layout layout-png python-packages test pytest signoff demo crossed search-mismatch clean
+.PHONY: all rtl layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch clean
 
 all: rtl
 
@@ -34,24 +34,30 @@ layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
 doc/%_layout.png: build/gds/%.gds layout/plot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py -rd input=$< -rd output=$@
 
+# the trim bank with its identical units merged by m, for the front end's benches
+lumped: build/lumped/trim_bank.sp
+
+build/lumped/trim_bank.sp: ip/trim_bank.sp bilharm/lump.py
+	$(PYTHON) -m bilharm.lump ip/trim_bank.sp trim_unit $@
+
 python-packages:
 	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 
 pytest: rtl python-packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout lumped
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
 # range 0 at tt: the sensor step at 1 GHz and the conversion at 0.1 and 2 GHz, side by side
-demo: rtl layout python-packages
+demo: rtl layout lumped python-packages
 	$(SIGNOFF) sim $(CONFIG) step conv --corner tt --at range=0
 	$(PYTHON) -m bilharm.demo build/demo/demo.png
 
 # each block's shortest bench at the crossed corners, a record outside CI
-crossed: rtl
+crossed: rtl lumped
 	mkdir -p build/records
 	for corner in $(CROSSED); do \
 	  $(SIGNOFF) sim records/crossed_corners.toml coverage --corner $$corner --at range=0,1; \
@@ -64,7 +70,7 @@ crossed: rtl
 	done 2>&1 | tee build/records/crossed.log
 
 # the whole search on 10 mismatch samples a range at ss_cold, a record outside CI
-search-mismatch: rtl python-packages
+search-mismatch: rtl lumped python-packages
 	mkdir -p build/records
 	$(SIGNOFF) sim records/search_mismatch.toml search --corner ss_cold --at range=0,1 --samples 10 -j $(JOBS) \
 	  2>&1 | tee build/records/search_mismatch.log

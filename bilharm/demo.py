@@ -22,8 +22,8 @@ def main(output):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    step_folder = newest("bilharm.sim.step/spec/step/tt*")
-    conv_folder = newest("bilharm.sim.conv/spec/conv/tt*")
+    step_folder = newest("bilharm.sim*/spec/step/tt_range_0*")
+    conv_folder = newest("bilharm.sim*/spec/conv/tt_fdrive_2000000000*_range_0*")
     step = measure.read_table(step_folder / "step.txt")
     (first, second), = post.tagged_rows((step_folder / "run.log").read_text(), "step_windows", 2)
     conv = measure.read_table(conv_folder / "conv_0.txt")

@@ -19,8 +19,11 @@ xcomp ifn ifp strobe comp vdd vss comparator
 * estimated wire loads
 xwdp dp vss cparasitic c=15f
 xwdn dn vss cparasitic c=15f
-xwsense sense vss cparasitic c=3f
-xwref ref vss cparasitic c=3f
+* The front end's benches simulate the trim bank's schematic with its units
+* merged, so ref and sense carry the drawn bank's own wiring here: its ref bus
+* and the replica's bus on floor extract at about 78 and 85 fF to ground.
+xwsense sense vss cparasitic c=88f
+xwref ref vss cparasitic c=81f
 xwoutp outp vss cparasitic c=5f
 xwoutn outn vss cparasitic c=5f
 xwlop lop vss cparasitic c=10f
