@@ -52,8 +52,10 @@ signoff: rtl layout lumped
 test: pytest signoff
 
 # range 0 at tt: the sensor step at 1 GHz and the conversion at 0.1 and 2 GHz, side by side
+# sim's status is left aside because it also counts rows that the demo's points
+# do not reach (lo_running_stability at 2 GHz); the plot fails if a run left no waveform
 demo: rtl layout lumped python-packages
-	$(SIGNOFF) sim $(CONFIG) step conv --corner tt --at range=0
+	-$(SIGNOFF) sim $(CONFIG) step conv --corner tt --at range=0
 	$(PYTHON) -m bilharm.demo build/demo/demo.png
 
 # each block's shortest bench at the crossed corners, a record outside CI

@@ -49,7 +49,7 @@ def main(output):
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)
-    print(f"demo: plot written to {output} (schematic, tt)")
+    print(f"demo: plot written to {output} (tt; bridge and mixer extracted, the other cells schematic)")
     return 0
 
 

@@ -602,3 +602,29 @@ larger Miller capacitor (2.0 pF) was tried first and cost a degree. The
 amplifier's two loops are now judged at the six crossed corners at every
 landing (signoff/crossed.toml). Every other row held at every crossed corner,
 apart from the decision noise, which misses everywhere.
+
+Trim bank in the front end
+--------------------------
+
+**The drawn bank loads the bridge.** With the extracted bank in every bench,
+the step bench at tt in range 0 read 58.1 mV where the bank's schematic gave
+102 mV and the first cut's bank 131 mV (``signoff sim signoff/bilharm.toml step
+--corner tt --at range=0``, bridge and mixer extracted in all three). The
+extraction puts about 78 fF from ref and 85 fF from floor to ground, the ref
+bus and the replica's bus over the Metal5 vss grid, and about 44 fF more from
+each to the units' plates. Both arms grow alike, so the balance holds, but the
+arm nodes' larger capacitance divides the sensor's share of the drive. It
+stands in ``signoff/pending`` as ``bank_wiring``, for a redraw.
+
+**The extracted bank is too slow for every bench.** The same step run took
+20.5 minutes with the extracted bank (18.6 with KLU) against 7.2 with the
+schematic, and the search with the LO shifted took 14.5 minutes at ss_cold in
+range 1 against about 5.5 at tt with the first cut's bank. Every device of
+the 660 is a PSP transistor or a MIM of its own. The front end's
+configuration therefore simulates the bank's schematic with its identical
+units merged by m (``make lumped``, bilharm/lump.py), and carries the drawn
+bank's wiring as estimated loads on ref and sense, 147 and 154 fF, which bring
+the step bench to 58.5 mV. m on the bank's own unit instance did not work,
+because the kit's devices take m on their own lines only, so the merged units
+are written out inline. The bank's own rows run on its extraction in
+signoff/trim_bank.toml.

@@ -20,10 +20,12 @@ xcomp ifn ifp strobe comp vdd vss comparator
 xwdp dp vss cparasitic c=15f
 xwdn dn vss cparasitic c=15f
 * The front end's benches simulate the trim bank's schematic with its units
-* merged, so ref and sense carry the drawn bank's own wiring here: its ref bus
-* and the replica's bus on floor extract at about 78 and 85 fF to ground.
-xwsense sense vss cparasitic c=88f
-xwref ref vss cparasitic c=81f
+* merged, so ref and sense carry the drawn bank's own wiring here. Its ref bus
+* and the replica's bus extract at about 78 and 85 fF to ground, and the
+* plates' fringe and the units' wiring add more: these loads make the step
+* bench at tt read what it reads with the extracted bank (about 58 mV).
+xwsense sense vss cparasitic c=154f
+xwref ref vss cparasitic c=147f
 xwoutp outp vss cparasitic c=5f
 xwoutn outn vss cparasitic c=5f
 xwlop lop vss cparasitic c=10f
