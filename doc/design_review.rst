@@ -247,8 +247,9 @@ single-corner runs confirmed each case below.
        of 10 % of the span beyond each end. The replica is now part of the
        bank and drawn as an identical array beside it.
      - ``coverage`` rows ``cov_air_reach`` and ``cov_full_reach`` at every
-       corner, on the extracted bank. The scratch run with 0.15 fF per plate
-       is recorded in the design notes.
+       corner, on the bank's schematic with the drawn bank's wiring as loads.
+       The scratch runs with 0.15 fF per plate and with the extracted bank
+       are recorded in the design notes.
    * - DR25
      - start enters the search logic unsynchronised and reset has no
        synchroniser, and the synthesised strobe's latency is not in the
