@@ -628,3 +628,13 @@ the step bench to 58.5 mV. m on the bank's own unit instance did not work,
 because the kit's devices take m on their own lines only, so the merged units
 are written out inline. The bank's own rows run on its extraction in
 signoff/trim_bank.toml.
+
+**Function lost at ss_cold once the drawn bank's wiring was counted.** With
+the bank's wiring loads the step bench read 58.5 mV at tt and 47.7 mV at
+ss_cold in range 0, under the 50 mV row. R_f went from 10 to 12.5 kohm, with
+0.13 pF across it for the same 100 MHz pole, which raises the IF gain by
+1.9 dB. The summing nodes now sit at 0.53 of the output common mode (0.32 V at
+1.2 V), which leaves the mixer's switches a little more overdrive. The
+differential loop's margin rose to 67.5 deg at its worst (ff_cold) and the
+common-mode loop's stayed at 57.5 deg (``ifamp_stab`` at the four corners and
+the six crossed ones).

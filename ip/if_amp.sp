@@ -4,17 +4,17 @@
 * feedback network
 * The inputs are the summing nodes. The 0.8 kohm input resistors sit in the
 * mixer, ahead of its switches.
-xrfp outn inp vss rsil w=0.5u l=727u                 $ 10 kohm, gain 12.5
-xrfn outp inn vss rsil w=0.5u l=727u                 $ 10 kohm, gain 12.5
-xcfp outn inp cap_cmim w=10.3u l=10.3u               $ 0.16 pF, 100 MHz pole
-xcfn outp inn cap_cmim w=10.3u l=10.3u               $ 0.16 pF, 100 MHz pole
+xrfp outn inp vss rsil w=0.5u l=909u                 $ 12.5 kohm, gain 15.6
+xrfn outp inn vss rsil w=0.5u l=909u                 $ 12.5 kohm, gain 15.6
+xcfp outn inp cap_cmim w=9.2u l=9.2u                 $ 0.13 pF, 100 MHz pole
+xcfn outp inn cap_cmim w=9.2u l=9.2u                 $ 0.13 pF, 100 MHz pole
 
 * level shift
-* The summing nodes sit at 0.58 of the output common mode, a ratio of like
+* The summing nodes sit at 0.53 of the output common mode, a ratio of like
 * resistors, so the mixer switches keep their overdrive at 1.08 V. A resistor
-* rather than a MOS sink carries the 25 uA, for noise.
-xrsp inp vss vss rsil w=0.5u l=1019u                 $ 14 kohm, 0.35 V
-xrsn inn vss vss rsil w=0.5u l=1019u                 $ 14 kohm, 0.35 V
+* rather than a MOS sink carries the 23 uA, for noise.
+xrsp inp vss vss rsil w=0.5u l=1019u                 $ 14 kohm, 0.32 V
+xrsn inn vss vss rsil w=0.5u l=1019u                 $ 14 kohm, 0.32 V
 
 * input pair, bulk on its own tail
 * The gate resistors are where the loop-gain bench breaks the loop. The pair
