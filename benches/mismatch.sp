@@ -10,9 +10,9 @@ BILHARM mismatch: untrimmed bridge imbalance referred to sensor capacitance
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 
-* drive clock and a code that balances the mid-scale sensor
+* drive clock and a code that balances the mid-scale sensor at ss_cold
 xdrvclk drv_clk vddd 0 clock_source period={1/fdrive}
-xcode t0 t1 t2 t3 t4 t5 round rng vddd 0 code_source code={range > 0.5 ? 35 : 24} rounding=1 sensor_range={range}
+xcode t0 t1 t2 t3 t4 t5 round rng vddd 0 code_source code={range > 0.5 ? 24 : 27} rounding=1 sensor_range={range}
 
 * mid-scale sensor, 55 fF (range 0) or 160 fF (range 1), and a known step
 .param sensor_c0={range > 0.5 ? 77.97f : 29.37f}

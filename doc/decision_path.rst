@@ -24,7 +24,9 @@ sensor capacitance. The limit is 4 % of the air-to-full-scale step: 2.0 fF in
 range 0 and 6.4 fF in range 1. Each term is the worst over the four corners.
 Systematic terms add linearly. The two random terms add in power and enter at
 3 sigma. The target column is what each term may take for the sum to close,
-and the first-cut column what the benches print today.
+and the first-cut column what the benches printed in the whole run of commit
+285f0c6 (schematic decision path, drawn bridge and mixer, the trim bank's
+schematic with the drawn bank's wiring as loads).
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +41,9 @@ and the first-cut column what the benches print today.
    * - Half step after rounding (half of ``coverage.step_ff`` at the wcs
        cap corner)
      - 1.24
-     - 1.24
+     - 1.13
      - 2.48
-     - 2.48
+     - 2.27
      - ``coverage.step_ff``
    * - Half-step tolerance (``cov_half_step`` allows 0.05 step)
      - 0.12
@@ -63,21 +65,21 @@ and the first-cut column what the benches print today.
      - ``search.strobe_phase_error_deg``
    * - Harmonic bias at balance
      - 0.10
-     - FIRST_CUT_BIAS_R0
+     - 0.32
      - 0.30
-     - FIRST_CUT_BIAS_R1
+     - 0.79
      - ``search.comp_zero_ff``
    * - Offset of the decision, 3 sigma
      - 0.15
-     - FIRST_CUT_OFFSET_R0
+     - 97
      - 0.40
-     - FIRST_CUT_OFFSET_R1
+     - 126
      - ``offset.offset_ff`` (30 samples at ss_cold)
    * - Decision noise, 3 sigma
      - 0.15
-     - FIRST_CUT_NOISE_R0
+     - 4.4
      - 0.40
-     - FIRST_CUT_NOISE_R1
+     - 5.8
      - ``noise.decision_noise_ff`` times 3
    * - Sum (random terms in power)
      - 2.00
@@ -110,8 +112,10 @@ How the terms are measured
 driven by an ideal source, so the decision's bandwidth is the low-pass's. It
 refers that to fF by the change that a known sensor step makes in the 5 MHz
 tone at the same nodes, in a transient of the whole chain at a 100 MHz drive
-with the LO running. That slope agrees with the search's own ``comp_slope``
-(0.408 and 0.418 mV/fF at tt in range 0). The figure is an estimate from
+with the LO running. That slope is close to the search's own
+``comp_slope``: 0.224 against 0.259 mV/fF at tt in range 0 in the run of
+285f0c6 (0.408 against 0.418 before the drawn bank's wiring), the noise
+bench's sensor sitting at mid-scale and the search's at balance. The figure is an estimate from
 .noise, since ngspice's devices are silent in a transient.
 
 ``offset`` holds the clocks, so dp is high and the LO sits in the lop phase,

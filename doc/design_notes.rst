@@ -635,6 +635,19 @@ ss_cold in range 0, under the 50 mV row. R_f went from 10 to 12.5 kohm, with
 0.13 pF across it for the same 100 MHz pole, which raises the IF gain by
 1.9 dB. The summing nodes now sit at 0.53 of the output common mode (0.32 V at
 1.2 V), which leaves the mixer's switches a little more overdrive. The
-differential loop's margin rose to 67.5 deg at its worst (ff_cold) and the
-common-mode loop's stayed at 57.5 deg (``ifamp_stab`` at the four corners and
-the six crossed ones).
+differential loop's margin reads 67.5 deg at its worst locked corner
+(ff_cold) and 62.0 deg at ss_bcs, and the common-mode loop's 57.5 deg
+(``ifamp_stab`` at the four corners, and signoff/crossed.toml at the six
+crossed ones).
+
+**Residual and strobe rows lost with the drawn bank's wiring.** The whole run
+of commit 285f0c6 read 6.40 % of residual at ss_cold in range 0 (6.24 % with
+the LO shifted), where the first cut read 2.84 % at its worst. The
+comparator's slope there is 0.22 mV/fF, and the search's third decision, at
+code 24, saw -0.36 mV and went the wrong way, so the last bits all decided
+alike and the search ended 1.4 steps off. Every other corner and range stayed
+within 1.8 %. The same run read the strobe 12.5 deg from the capacitive peak
+at ff_cold in range 1 with the LO shifted, against 9.5 deg before the IF
+amplifier's zero and feedback changed. Both stand in ``signoff/pending``: the
+fix is a bank with less wiring on ref and floor, and the decision path's
+offset cancellation and strobe timing.

@@ -22,43 +22,63 @@ supply ripple reach both outputs alike and leave as common mode.
 
 ## Results
 
-Every figure below comes from the schematic (signoff/bilharm.toml simulates
-every block as one) at the four corners of the specification: tt (1.2 V,
-27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V,
--20 C), in both ranges. They are from
-one `.ci/run` (`make test`, with `signoff run signoff/bilharm.toml`) on commit
-ccde252, in a clean clone, which ended SIGNOFF OPEN after 43 minutes on 8
-cores. Noise is an estimate from two .noise runs.
+The figures below come from one `.ci/run` (`make test`) on commit 285f0c6 in a
+clean clone, on 2026-12-20, at the four corners of the specification: tt
+(1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
+(1.32 V, -20 C), in both ranges. The bridge and the mixer are simulated from
+their extracted layouts. The trim bank is drawn, but the front end's benches
+simulate its schematic with its identical units merged and with the drawn
+bank's wiring as estimated loads on ref and sense, because its extraction
+would take the CI past its two hours (doc/design_notes.rst). The other cells
+are schematics. Noise figures are estimates from .noise.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Conversion gain, bridge to IF, fundamental | at least 12 dB | 15.35 dB | ss_cold, 0.1 GHz, range 0 | met |
-| Third to fundamental ratio | -13 to -9 dB | -9.24 dB | ss_cold, 2 GHz, range 1 | met |
-| Fifth to fundamental ratio (stretch, tt) | -19 to -14 dB | -15.41 dB | tt, 2 GHz | met |
-| Residual after the search | at most 4 % | 2.84 % | ss_cold, range 0 | met |
-| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 1.26 fF | ss_cold, range 1 | met |
-| Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.92 nV/rtHz | ss_hot, range 1 | met |
-| Power, 1 GHz drive | at most 14 mW | 9.76 mW | tt, range 1 | met |
-| IF change for a sensor step, tt | at least 50 mV | 131.1 mV | tt, range 0 | met |
-| IF change for a sensor step | at least 50 mV | 108.4 mV | ss_cold, range 0 | met |
-| Differential phase margin | at least 60 deg | 63.7 deg | ff_cold | met |
-| Common-mode phase margin | at least 45 deg | 53.0 deg | ff_cold | met |
-| Bias after supply ramps | 0.9 to 1.1 | 1.000 | every corner | met |
-| Output common mode after ramps | 0.9 to 1.1 of vdd/2 | 0.981 to 1.021 | ss_cold, ff_cold | met |
-| Unknown logic outputs after reset | 0 | 0 | Icarus | met |
-| Code 0 below air | at least 6 fF | 30.1 fF | ff_cold, range 0 | met |
-| Code 63 above full scale | at least 6 fF | 16.4 fF | ff_cold, range 1 | met |
-| Half step, share of a step | 0.45 to 0.55 | 0.464 | ss_cold, range 1 | met |
-| Strobe from the capacitive peak | at most 10 deg | 9.46 deg | ff_cold, range 1 | met |
-| Code shift for 1 uS of sensor loss | at most 1 | 1 | tt, range 0 | met |
-| Comparator input slope | at least 0.35 mV/fF | 0.242 mV/fF | ff_cold, range 1 | missed, pending |
-| Comparator input at balance | at most 0.1 fF | 1.08 fF | ss_cold, range 1 | missed, pending |
-| Model against transistors, Debye fit, logic bench, flow | | | | not built, pending |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Conversion gain, bridge to IF, fundamental | at least 12 dB | 17.34 dB | ss_hot, 2 GHz, range 0 | extracted bridge and mixer | met |
+| Third to fundamental ratio | -13 to -9 dB | -9.15 dB | ss_hot, 0.1 GHz, range 1 | extracted bridge and mixer | met |
+| Fifth to fundamental ratio (stretch, tt) | -19 to -14 dB | -15.07 dB | tt, 2 GHz | extracted bridge and mixer | met |
+| Residual after the search | at most 4 % | 6.40 % | ss_cold, range 0 | schematic and extraction | missed, pending |
+| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 2.48 fF | ss_cold, range 1 | schematic and extraction | missed, pending |
+| Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.65 nV/rtHz | ss_hot, range 0 | schematic and extraction | met |
+| Power, 1 GHz drive | at most 14 mW | 9.89 mW | tt, range 1 | schematic and extraction | met |
+| IF change for a sensor step, tt | at least 50 mV | 72.3 mV | tt, range 0 | schematic and extraction | met |
+| IF change for a sensor step | at least 50 mV | 60.2 mV | ss_cold, range 0 | schematic and extraction | met |
+| Differential phase margin | at least 60 deg | 67.5 deg | ff_cold (62.0 at crossed ss_bcs) | schematic | met |
+| Common-mode phase margin | at least 45 deg | 57.5 deg | ff_cold | schematic | met |
+| Bias after supply ramps | 0.9 to 1.1 | 1.000 | every corner | schematic | met |
+| Output common mode after ramps | 0.9 to 1.1 of vdd/2 | 0.978 to 1.020 | ss_cold, ff_cold | schematic | met |
+| Unknown logic outputs after reset | 0 | 0 | Icarus | RTL | met |
+| Reach below air | at least 10 % of the span | 18.3 % | ss_cold, range 1 | schematic bank | met |
+| Reach above full scale | at least 10 % of the span | 19.9 % | ff_cold, range 1 | schematic bank | met |
+| Half step, share of a step | 0.45 to 0.55 | 0.497 | ss_hot, range 1 | schematic bank | met |
+| Bank DNL at the major carries (drawn bank) | at most 0.05 step | 0.047 | ff_cold, range 0 | extracted bank | met |
+| Strobe from the capacitive peak | at most 10 deg | 3.5 deg, 12.5 deg with the LO shifted | ff_cold, range 1 | schematic and extraction | missed shifted, pending |
+| Code shift for 1 uS of sensor loss | at most 1 | 1 | ff_cold, range 1 | schematic and extraction | met |
+| Stray IF tone, LO running at 0.1 GHz | at most 1 mV | 0.032 mV | ff_cold, range 1 | schematic and extraction | met |
+| Comparator input at balance | at most 0.1 fF | 0.79 fF | ss_cold, range 1 | schematic and extraction | missed, pending |
+| Decision noise, rms (estimate) | at most 0.05 and 0.13 fF | 1.47 and 1.95 fF | ff_cold | schematic and extraction | missed, pending |
+| Decision offset, 3 sigma of 30 samples | at most 0.15 and 0.4 fF | 97 and 126 fF | ss_cold | schematic and extraction | missed, pending |
+| Model against transistors, Debye fit, logic bench, flow | | | | | not built, pending |
 
-The rows on the output common mode, the trim bank's reach and half step, the
-strobe, the conductance shift and the comparator's input are the design's own,
-from the design review (doc/design_review.rst). signoff/pending lists every
-row and part still open, with its reason.
+"Schematic and extraction" means the bridge and the mixer extracted and the
+other cells schematic, with the trim bank merged as described above. The
+residual and mismatch rows were met before the drawn bank's wiring was
+counted (2.84 % and 1.26 fF); signoff/pending gives the cause of each miss.
+The whole run took 44.5 minutes on 8 cores and ended SIGNOFF FAIL: the
+residual, shifted residual, shifted strobe and mismatch rows missed and were
+not yet listed, the stray tone's figure was refused for its unit, and the IF
+amplifier's planted fault no longer applied after R_f changed. The commit
+after it lists those rows in signoff/pending with their causes, declares the
+stray tone as printed in mV and renews the patch, which a test now applies to
+the tree. The whole CI was not run again on that commit.
+
+The rows on the reach, the half step, the strobe, the conductance shift, the
+comparator's zero, the decision's noise and offset, and the stray tone are the
+design's own, from the design review (doc/design_review.rst). The decision
+path does not yet close its residual budget on a chip with noise and
+mismatch: doc/decision_path.rst gives the budget, and the two plans that were
+reviewed and not built. signoff/pending lists every row and part still open,
+with its reason.
 
 ## Blocks
 
@@ -69,54 +89,59 @@ row and part still open, with its reason.
 | trim_bank | ref floor t0 t1 t2 t3 t4 t5 round range vdd vss | Binary bank of 2.54 fF unit cells on 0.6 um bottom-plate switches, a second set and 26 fixed units for range 1, half-step elements for round, and on floor a replica of every element with its switch off |
 | mixer | rfp rfn lop lon ifp ifn vss | 0.8 kohm input resistors ahead of a 16 um NMOS quad, whose IF side is the amplifier's summing nodes |
 | lo_buffer | clk lop lon vdd vss | The drive buffer's topology, sized for the quad's gates |
-| if_amp | inp inn outp outn vdd vss | Fully differential two-stage Miller amplifier, R_f 10 kohm with 0.16 pF, continuous-time CMFB, constant-gm bias with start-up |
+| if_amp | inp inn outp outn vdd vss | Fully differential two-stage Miller amplifier, R_f 12.5 kohm with 0.13 pF, continuous-time CMFB, constant-gm bias with start-up |
 | comparator | inp inn clk out vdd vss | 24 kohm and 0.8 pF low-pass at 8.4 MHz, StrongARM latch and SR latch |
 
-ip/bilharm.sp wires the seven cells with estimated wire loads. rtl/balance_search.sv
-is the search logic, which runs inside ngspice through d_cosim and Icarus in the
-search bench.
+ip/bilharm.sp wires the seven cells with estimated wire loads, and floor to
+sense. rtl/balance_search.sv is the search logic, which runs inside ngspice
+through d_cosim and Icarus in the search benches.
 
 ## Drawn cells
 
-The bridge and the mixer are drawn by klayout.db scripts in layout/ with the
-kit's PCells, built by `make layout`. Each has a kind analog configuration with
-the same four corners, whose row runs on the Magic extraction.
+The bridge, the trim bank and the mixer are drawn by klayout.db scripts in
+layout/ with the kit's PCells (`make layout`). Each has a kind analog
+configuration with the four corners, whose row runs on the Magic extraction,
+and each passes DRC and LVS in CI.
 
 | Cell | Size | Configuration | Row | Limit | Worst, extracted |
 |---|---|---|---|---|---|
 | bridge | 109.0 x 182.7 um | signoff/bridge.toml | imbalance with equal sensor and reference, referred to sensor capacitance | at most 0.1 fF | 0.027 fF, ss_hot, range 0 |
+| trim_bank | 28,970 um2 | signoff/trim_bank.toml | DNL at the carries 15/16, 31/32 and 47/48, in steps | at most 0.05 | 0.047, ff_cold, range 0, carry 31 to 32 |
 | mixer | 10.3 x 72.9 um | signoff/mixer.toml | difference between the two LO phases' rf-to-if resistance, wiring included | at most 2 ohm | 0.007 ohm, ss_hot |
 
-signoff/bilharm.toml still simulates both cells as schematics with estimated
-wire loads. `make layout-png` draws doc/bridge_layout.png and
-doc/mixer_layout.png from the built GDS.
+`make layout-png` draws doc/bridge_layout.png, doc/trim_bank_layout.png and
+doc/mixer_layout.png from the built GDS. signoff/crossed.toml judges the IF
+amplifier's two loops at six crossed corners as well.
 
 ## Use
 
 Two commands set up and check everything on a machine with the tools below:
 
-    make demo    # the front end at tt: the step bench, and the conversion bench at 2 GHz
-    make test    # the measurement and logic tests, then signoff run on signoff/bilharm.toml
+    make demo    # range 0 at tt: the sensor step and the conversion at 0.1 and 2 GHz, plot in build/demo
+    make test    # the Python and logic tests, then signoff run on every configuration in signoff/
 
-`make test` ends with signoff's verdict. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
-which names what is not built or not met yet, with the reason.
+`make test` runs the drawn cells' configurations first and ends with the front
+end's verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending, which names what is not
+built or not met yet, with the reason. `make demo` takes about 7 minutes.
 
-The trim bank is drawn. Its layout is built and judged on its own (DRC, LVS,
-and the DNL of the extracted bank at every corner in the bank bench):
+Records too long for CI are make targets, and their results stand in
+doc/design_notes.rst:
 
-    make build/gds/trim_bank.gds && signoff run signoff/trim_bank.toml
+    make crossed            # each block's shortest bench at six crossed corners
+    make search-mismatch    # the whole search on 10 mismatch samples a range at ss_cold
 
 ## Tools
 
 The project needs signoff (the sign-off command installed on this machine,
-`signoff help`), ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus
-Verilog 13, and Python 3 with numpy, scipy and pytest (.ci/run installs the
-Python packages from PyPI). The measurement code in bilharm/ uses numpy alone,
-and scipy is not used yet. Each coherent 200 ns spectrum line is the exact
-Fourier integral of the straight lines between the simulator's time points,
-which equals the FFT bin of that waveform, and the sharp edges of the switched
-waveforms alias nothing.
+`signoff help`, which runs Magic, netgen and KLayout's DRC itself), ngspice 45
+with the IHP SG13G2 kit under $PDK_ROOT, KLayout with the kit's PCells, Icarus
+Verilog 13, and Python 3 with numpy, scipy, pytest and matplotlib (.ci/run and
+the Makefile install the Python packages from PyPI). The measurement code in
+bilharm/ uses numpy alone, and matplotlib draws the demo's plot. Each coherent
+200 ns spectrum line is the exact Fourier integral of the straight lines
+between the simulator's time points, which equals the FFT bin of that
+waveform, and the sharp edges of the switched waveforms alias nothing.
 
 ## Layout of the repository
 
@@ -125,8 +150,9 @@ waveforms alias nothing.
 | ip/ | one SPICE subcircuit a cell, and the top cell bilharm.sp |
 | rtl/ | balance_search and its d_cosim wrapper |
 | benches/ | one ngspice deck a bench, with shared parts in benches/parts/ |
-| bilharm/ | the Python measurement code that each deck's post runs |
-| tests/ | pytest tests, Icarus benches (tests/rtl/), planted faults (tests/faults/) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| bilharm/ | the Python measurement code that each deck's post runs, the bank's merger and the demo's plot |
 | layout/ | one klayout.db script a drawn cell, and the PNG plotter |
-| doc/ | design review table, design notes and layout pictures |
+| tests/ | pytest tests, Icarus benches (tests/rtl/), planted faults (tests/faults/) |
+| signoff/ | the configurations, the locked limits and the pending list |
+| records/ | the configurations of the records that CI does not run |
+| doc/ | decision path, design review table, design notes and layout pictures |
