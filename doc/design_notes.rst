@@ -651,3 +651,13 @@ at ff_cold in range 1 with the LO shifted, against 9.5 deg before the IF
 amplifier's zero and feedback changed. Both stand in ``signoff/pending``: the
 fix is a bank with less wiring on ref and floor, and the decision path's
 offset cancellation and strobe timing.
+
+**Mismatch over 2 fF in range 1.** The mismatch bench's fixed code still
+balanced the first cut's bank, so with the redrawn bank it read 46 fF from
+balance in range 1 and 2.48 fF of sigma. Codes 27 and 24, which balance the
+mid-scale sensor at ss_cold, gave 1.54 fF in range 0 and 2.14 fF in range 1
+with the bank's units merged, and 2.07 fF in range 1 with every unit its own
+instance (``signoff sim ... mismatch --corner ss_cold --samples 30``). The
+first cut read 1.26 fF. The redrawn bank's range units and its larger replica
+are the new elements on the arm nodes; which of them adds the mismatch is not
+found yet, and the row stands in ``signoff/pending``.

@@ -38,7 +38,7 @@ are schematics. Noise figures are estimates from .noise.
 | Third to fundamental ratio | -13 to -9 dB | -9.15 dB | ss_hot, 0.1 GHz, range 1 | extracted bridge and mixer | met |
 | Fifth to fundamental ratio (stretch, tt) | -19 to -14 dB | -15.07 dB | tt, 2 GHz | extracted bridge and mixer | met |
 | Residual after the search | at most 4 % | 6.40 % | ss_cold, range 0 | schematic and extraction | missed, pending |
-| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 2.48 fF | ss_cold, range 1 | schematic and extraction | missed, pending |
+| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 2.48 fF (2.14 fF with the bench centred on the new bank) | ss_cold, range 1 | schematic and extraction | missed, pending |
 | Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.65 nV/rtHz | ss_hot, range 0 | schematic and extraction | met |
 | Power, 1 GHz drive | at most 14 mW | 9.89 mW | tt, range 1 | schematic and extraction | met |
 | IF change for a sensor step, tt | at least 50 mV | 72.3 mV | tt, range 0 | schematic and extraction | met |
