@@ -601,7 +601,10 @@ resistor, 700 ohm in place of 500, gave 65.8 deg at ss_bcs and 72.3 to
 larger Miller capacitor (2.0 pF) was tried first and cost a degree. The
 amplifier's two loops are now judged at the six crossed corners at every
 landing (signoff/crossed.toml). Every other row held at every crossed corner,
-apart from the decision noise, which misses everywhere.
+apart from the decision noise, which misses everywhere. These runs used the
+first cut's trim bank and IF amplifier. After the bank was redrawn,
+``coverage`` ran again at the six crossed corners with the bank's wiring
+loads, and the reach stayed at 17.9 % of the span or more.
 
 Trim bank in the front end
 --------------------------
