@@ -325,6 +325,23 @@ clock, so no half-cycle count centres them. The comparator's low-pass went
 from 10.2 to 8.4 MHz, which adds about 4.7 deg of lag at 5 MHz, and the strobe
 moved to nine half cycles.
 
+**Strobe 12.5 deg late with the LO shifted.** After the IF amplifier's zero
+and feedback changed, the search with the LO half a drive cycle later read the
+strobe 12.5 deg from the capacitive peak at ff_cold in range 1 (whole run of
+commit 285f0c6). The beat was registered on the rising clock edge alone, so it
+could be found up to a whole drive cycle, 18 deg of the beat, after the LO and
+the drive lined up. Half a drive cycle on, the LO has turned half a cycle plus
+half a beat step, so the inverted LO sampled on the falling edge continues the
+beat at twice the rate. The logic now samples it too and strobes half a cycle
+earlier when the beat had already begun at the falling edge before the
+registering one, which leaves 9 deg of uncertainty. ``search_shifted`` at
+ff_cold in range 1 then read 3.5 deg, and ``search`` at ss_cold in range 0
+read 3.0 deg as before, since that run registers in the late half
+(``signoff sim signoff/bilharm.toml search_shifted --corner ff_cold --at
+range=1``, and ``search --corner ss_cold --at range=0``). The Icarus bench now
+runs the LO at five offsets within the clock cycle and holds the strobe's lag
+to half a cycle of spread.
+
 **Noise deck left behind by a bank change.** The ``noise`` deck sums the bridge
 side's contributions device by device, and still named the series range
 switches after the bank moved to single switches. Every run stopped on the

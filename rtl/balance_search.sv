@@ -1,8 +1,9 @@
 // Successive-approximation search that balances the bridge, one trial bit per
-// 200 ns beat, the rising edge of the synchronised LO sample. After a first beat
-// for settling, each bit is set, the comparator strobed strobe_delay half cycles
-// after the next beat, and the bit kept or cleared by the synchronised decision.
-// A last strobe decides at_limit, then round and done rise.
+// 200 ns beat, the rising edge of the synchronised LO sample. The inverted LO
+// sampled on the falling clock edge tells in which half of the clock cycle the
+// beat began. After a first beat for settling, each bit is set, the comparator
+// strobed strobe_delay half cycles after the beat, and the bit kept or cleared by
+// the synchronised decision. A last strobe decides at_limit, then round and done rise.
 
 `timescale 1ns / 1ps
 
@@ -27,6 +28,8 @@ module balance_search (
 
     state_t     state;
     logic       lo_meta, lo_sync, lo_armed;
+    logic       lo_fall_meta, lo_fall_sync, early_sample, early;
+    logic [4:0] delay, delay_early;
     logic       comp_meta, comp_sync;
     logic       start_last;
     logic       beat;
@@ -45,9 +48,11 @@ module balance_search (
             lo_armed  <= 1'b0;
             comp_meta <= 1'b0;
             comp_sync <= 1'b0;
+            early_sample <= 1'b0;
         end else begin
             lo_meta   <= lo_clk;
             lo_sync   <= lo_meta;
+            early_sample <= ~lo_fall_sync;
             if (beat)          lo_armed <= 1'b0;
             else if (!lo_sync) lo_armed <= 1'b1;
             comp_meta <= comp;
@@ -55,12 +60,29 @@ module balance_search (
         end
     end
 
+    // Falling-edge samples, with a whole cycle to settle. Half a drive cycle on, the
+    // LO has turned half a cycle plus half a beat step, so the inverted falling-edge
+    // sample continues the beat at twice the rate; early_sample holds the one half a
+    // cycle before the sample in lo_sync.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lo_fall_meta <= 1'b0;
+            lo_fall_sync <= 1'b0;
+        end else begin
+            lo_fall_meta <= lo_clk;
+            lo_fall_sync <= lo_fall_meta;
+        end
+    end
+
     // armed by a low sample rather than the last sample, so an unknown LO sample
     // in simulation delays the beat by a cycle instead of losing it
     assign beat = lo_armed & lo_sync;
 
-    // strobe timing from the clock edge that registers the beat
-    assign whole_cycles = strobe_delay[4:1];
+    // strobe timing from the clock edge that registers the beat, half a cycle
+    // earlier when the beat had already begun at the falling edge before it
+    assign delay_early  = strobe_delay - 5'd1;
+    assign delay        = early ? delay_early : strobe_delay;
+    assign whole_cycles = delay[4:1];
     assign strobe_rise  = (elapsed == {1'b0, whole_cycles});
     assign strobe_fall  = (elapsed == {1'b0, whole_cycles} + PULSE_CYCLES);
     assign decide       = (elapsed == {1'b0, whole_cycles} + READ_CYCLES);
@@ -78,6 +100,7 @@ module balance_search (
             final_trial <= 1'b0;
             elapsed     <= 5'd0;
             strobe_pos  <= 1'b0;
+            early       <= 1'b0;
         end else begin
             start_last <= start;
 
@@ -112,9 +135,16 @@ module balance_search (
 
                     WAIT: begin
                         if (beat) begin
-                            elapsed    <= 5'd1;
-                            strobe_pos <= (whole_cycles == 4'd0);
-                            state      <= TIMED;
+                            elapsed <= 5'd1;
+                            state   <= TIMED;
+                            // an unknown sample counts as late
+                            if (early_sample && strobe_delay != 5'd0) begin
+                                early      <= 1'b1;
+                                strobe_pos <= (delay_early[4:1] == 4'd0);
+                            end else begin
+                                early      <= 1'b0;
+                                strobe_pos <= (strobe_delay[4:1] == 4'd0);
+                            end
                         end
                     end
 
@@ -158,6 +188,6 @@ module balance_search (
         else        strobe_neg <= strobe_pos;
     end
 
-    assign strobe = strobe_delay[0] ? strobe_neg : strobe_pos;
+    assign strobe = delay[0] ? strobe_neg : strobe_pos;
 
 endmodule

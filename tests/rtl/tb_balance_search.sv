@@ -89,7 +89,8 @@ module tb_balance_search;
         real lag, low, high;
         lag  = $realtime - beat_lo_edge;
         low  = 20.0 + 5.0 * strobe_delay - 0.01;
-        high = 30.0 + 5.0 * strobe_delay + spacing_slack;
+        // the falling-edge sample halves the beat's uncertainty, except at delay 0
+        high = (strobe_delay == 5'd0 ? 30.0 : 25.0) + 5.0 * strobe_delay + spacing_slack;
         check(lag >= low && lag <= high, $sformatf("strobe lag %0.2f ns", lag));
         check($realtime - last_code_change >= 150.0, "code settled before strobe");
         if (strobe_count > 0)
@@ -156,7 +157,7 @@ module tb_balance_search;
 
     real values[$] = '{-6.4, -0.3, 0.0, 0.2, 0.7, 1.3, 7.5, 15.9, 16.1, 31.6, 32.4,
                        47.8, 62.2, 62.9, 63.2, 63.7, 64.0, 70.4};
-    real offsets[$] = '{5.0, 0.0, 7.3};
+    real offsets[$] = '{5.0, 0.0, 7.3, 2.4, 9.1};
 
     initial begin
         integer i, j;
