@@ -45,7 +45,7 @@ vleak leak_on 0 pwl(0 0 {second - 0.1n} 0 {second} 1)
 
 .include parts/search_chain.sp
 
-.tran 50p {tstop} 0 0.5n
+.tran 50p {tstop} 0 0.1n
 
 .control
 save v(ifp) v(ifn) v(xdut.xcomp.inp_f) v(xdut.xcomp.inn_f) v(strobe)

@@ -342,6 +342,20 @@ range=1``, and ``search --corner ss_cold --at range=0``). The Icarus bench now
 runs the LO at five offsets within the clock cycle and holds the strobe's lag
 to half a cycle of spread.
 
+**A wrong decision that was the simulator's.** At ss_cold in range 0 the
+search ended 6.40 % off (whole run of commit 285f0c6), because its third
+decision kept a bit with -0.36 mV at the latch's input. A deck of the
+comparator alone at ss_cold, strobed on +3.2 mV and then on a small input,
+repeats it with the search bench's 0.5 ns maximum step: the latch keeps its
+last decision for -0.36 and -0.1 mV. With reltol 1e-5 and a 20 ps step it
+decides every case correctly, and with reltol 1e-3 a 0.2 ns step resolves
+0.1 mV and a 0.1 ns step 30 uV, in both orders. The regeneration takes a few
+ns after the strobe, and steps of 0.5 ns lose the small difference at its
+start. The search benches now run with a 0.1 ns maximum step, and at ss_cold
+in range 0 ``search`` reads 1.93 % and ``search_shifted`` 1.78 % (``signoff sim
+signoff/bilharm.toml search --corner ss_cold --at range=0``). A run took 12
+and 6.7 minutes, about as long as with the 0.5 ns step.
+
 **Noise deck left behind by a bank change.** The ``noise`` deck sums the bridge
 side's contributions device by device, and still named the series range
 switches after the bank moved to single switches. Every run stopped on the
