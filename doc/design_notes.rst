@@ -458,7 +458,10 @@ with the decision path of the first cut and the trim bank of the first cut.
 Only 2 samples of 10 in each range end within 4 %; the
 residuals, signed and as a share of the range's step, follow. They are the
 offsets of the IF amplifier and the StrongARM, which no bench saw before,
-and which the offset rows now judge.
+and which the offset rows now judge. The record ran with the 0.5 ns maximum
+step that loses latch inputs under about 0.4 mV (see "A wrong decision that
+was the simulator's"), which is small against these offsets; it has not been
+run again with the 0.1 ns step.
 
 .. list-table::
    :header-rows: 1
