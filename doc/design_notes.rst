@@ -661,6 +661,72 @@ balance in range 1 and 2.48 fF of sigma. Codes 27 and 24, which balance the
 mid-scale sensor at ss_cold, gave 1.54 fF in range 0 and 2.14 fF in range 1
 with the bank's units merged, and 2.07 fF in range 1 with every unit its own
 instance (``signoff sim ... mismatch --corner ss_cold --samples 30``). The
-first cut read 1.26 fF. The redrawn bank's range units and its larger replica
-are the new elements on the arm nodes; which of them adds the mismatch is not
-found yet, and the row stands in ``signoff/pending``.
+first cut read 1.26 fF. On the schematic these codes still leave the
+mid-scale sensor 1.5 fF (range 0) and 4.2 fF (range 1) below balance, which
+moves the samples' mean and not their sigma.
+
+The sigma sits in the bridge's own capacitors and in the drive buffer, not in
+the bank. We ran the bench in range 1 at ss_cold on 30 samples, on scratch
+copies of the schematics with the bank unit by unit, once with every device's
+mismatch and then with ``mm_ok=0`` on every device outside one group. The
+kit's mismatch draws are independent from device to device, so the groups'
+sigmas add in power (1.94 fF against 1.90 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch kept on
+     - Sigma (fF)
+   * - Every device
+     - 1.90
+   * - Sense and reference arms (as, ar, cs, cr)
+     - 0.93
+   * - Dummy arms (ap, an, cp, cn) and dummy loads
+     - 1.37
+   * - Drive buffer
+     - 1.00
+   * - Trim bank: units, replica, switches, range gates
+     - 0.17
+   * - Mixer, LO buffer, IF amplifier, comparator, bridge switches and resistors
+     - 0.02
+
+An 11.5 um cap_cmim is 220 fF at wcs (1.65 fF/um2 and 40 aF/um of edge). The
+kit scales each MIM by 1 + x/sqrt(w l), with x of 1 % sigma and the area in
+um2, so it carries 0.087 %, or 0.19 fF. An error dC in an arm's drive or
+coupling capacitor C moves the arm's current as a sensor change of
+dC (C_node - C)/C would, where C_node is all the capacitance on that arm
+node. The bench refers the imbalance to the known 4 fF step on the sense pin,
+so its fF are exactly these. In range 1 the sense node holds about 834 fF at
+the mid-scale sensor (440 fF of bridge, 159 fF of sensor, 81 fF of floor and
+154 fF of bank wiring), so each live capacitor reads 0.19 x 614/220 = 0.53 fF
+and the four give 1.07 fF. A dummy capacitor's error is scaled again by
+(C_sense/C_dummy)^2, because a smaller dummy node swings more. The dummy
+nodes hold only 639 fF in range 1, so each dummy capacitor reads about
+0.67 fF and the dummy arms 1.42 fF with their loads. A bank unit (1.25 um,
+2.78 fF) carries 0.022 fF, and the 74 units on at code 24 give 0.19 fF. These
+add to 1.79 fF in range 1 and 1.46 fF in range 0 without the drive buffer.
+The first cut, with 3 fF of wiring and a 50 fF floor on the arm nodes, gives
+1.12 fF by the same count. Most of the rise is the drawn bank's wiring on
+ref and sense, and the rest its larger floor. The drive buffer's share below
+grew with them.
+
+The drive buffer's share comes from the same dummies. Skew between dp and dn
+leaves a carrier in dp + dn, which reaches outp through the live arms and
+outn through the dummy arms, and cancels only if the two pairs of arms are
+alike. With the dummy nodes some 200 fF short of the arm nodes it does not.
+Widening the NMOS of the in-phase path's pass gate from 1.2 to 1.5 um moved
+the nominal imbalance by 0.57 fF in range 0 and 0.67 fF in range 1.
+
+The fix is to size the dummy loads to the arms they stand for, the reference
+arm at the mid-scale balance with the bank's floor and wiring: 13 um in place
+of 8.5 um (281 fF at wcs) to vss, and 8.25 um in place of 6.85 um (114 fF)
+behind a 5.8 um range switch, so that the switched load keeps its time
+constant. Tried on scratch copies of the schematics with the merged bank, on
+the same 30 samples, the bench read 1.28 fF in range 0 (1.56 fF before) and
+1.77 fF in range 1 (2.08 fF before). The same skew moved the imbalance by 0.01
+and 0.08 fF, and the bridge's output for 1 fF changed by under 2 %. The loads
+add about 240 um2 of MIM to the bridge and leave the bank, its step, reach and
+DNL alone. Their size follows the bank's wiring, so they are to be drawn once
+the bank is redrawn with less of it: with 75 fF of wiring on each arm and
+dummies to match, the hand figure gives 1.37 fF in range 1 and 1.10 fF in
+range 0. Until then the row stands in ``signoff/pending``.
