@@ -12,9 +12,8 @@ the transient is noiseless and runs without mismatch:
 - the IF chain's noise over the low-pass's 13 MHz noise bandwidth;
 - the untrimmed offsets of the IF amplifier and of the StrongARM latch.
 
-This page gives the residual budget with the figures of the first cut, the
-first plan to close it and why it was not built, and what the next plan must
-meet.
+This page gives the residual budget with the figures of the first cut and the
+three plans made to close it, each with the review that judged it.
 
 Residual budget
 ---------------
@@ -541,5 +540,458 @@ Rows that judge it
   1e-3 of the change.
 - ``ci_time`` keeps the search bench's CPU minutes in view.
 
-Until this plan is reviewed and built, the rows of the first cut keep the
+Until a plan is reviewed and built, the rows of the first cut keep the
 limits of the first budget table.
+
+Third plan: the split window with a sampled input and a replica bias
+----------------------------------------------------------------------
+
+This plan answers DR38 to DR47. It keeps the second plan's decision: the RC
+ahead, windows of 14 half cycles around each capacitive peak on pairs A and
+B of 2 pF capacitors, the transconductor's pair and NMOS cascodes, a majority
+of N votes a trial and two passes half a beat apart whose codes are summed. It
+changes how the transconductor is biased, couples its input through
+capacitors that are set during clear, moves the strobe by half a cycle,
+resizes the StrongARM, registers the beat to half a drive cycle and raises N.
+The figures come from study decks of the demodulator and the latch at the
+four locked corners, run with the kit's corner and mismatch libraries. The
+decks are not kept in the repository; the cell's own benches will print the
+figures again once it is built.
+
+Demodulator
+~~~~~~~~~~~
+
+The common-mode loop is gone. The PMOS loads take their gate from a replica of
+one side at half its current, whose cascoded drain is tied to the load gate. The
+gate is a DC node that nothing in the beat moves, so pairs A and B integrate the
+same common-mode current and end their windows at the same common mode. The
+pair's gates are coupled through capacitors and set to vdd/2 during clear, so
+the IF amplifier's offset and the pair's own never reach the capacitors. What
+the RC output holds when clear ends is the same for both windows and drops out
+of A - B, and so does the switch's sampled noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 36 38
+
+   * - Element
+     - Size
+     - Reason
+   * - RC low-pass
+     - rppd 0.5 um x 46 um, cap_cmim 23 um x 23 um (unchanged)
+     - 8.4 MHz, as in the first cut
+   * - Input coupling (new)
+     - cap_cmim 28 um x 28 um a side, transmission gate (2 um / 4 um) to
+       vmid during clear
+     - Removes the IF offset (DR44, DR38). About 1.2 pF against the pair's
+       70 fF of gate, so the signal loses about 5 %
+   * - Input pair, NMOS cascodes
+     - 40 um / 0.5 um ng 8, 8 um / 0.13 um at 0.75 vdd (unchanged)
+     -
+   * - Tail
+     - sg13_lv_nmos 8 um / 4 um ng 4 (was 2 um / 1 um)
+     - Same W/L. Larger area, with the replica's 2 um finger the same shape
+   * - PMOS cascodes
+     - removed
+     - At 0.45 vdd they put the loads in triode (-0.10 V margin at tt,
+       -0.27 V at ss_cold), and the replica no longer matched
+   * - Loads
+     - sg13_lv_pmos 8 um / 2 um ng 2, gate pgate
+     - 4 um fingers, as the replica's
+   * - Replica (new)
+     - tail 2 um / 4 um, input 20 um / 0.5 um ng 4 at vmid, cascode
+       4 um / 0.13 um, load 4 um / 2 um with its drain on pgate;
+       cap_cmim 10 um x 10 um from pgate to vdd
+     - Half of one side, same finger shapes. A quarter-size replica with a
+       single 1 um tail finger left 78 mV of drift a window at tt
+   * - vclr and vmid
+     - rppd 0.5 um x 10 um, 2.5 um, 12.5 um; cap_cmim 80 um x 80 um on vclr
+     - 0.6 vdd and 0.5 vdd from one divider
+   * - Steering, clear, capacitors
+     - unchanged (2 um / 4 um, 8 um / 16 um, 4 x cap_cmim 36 um x 36 um)
+     -
+   * - Common-mode loop (sense capacitors, error amplifier, 30 um x 30 um
+       capacitor)
+     - removed
+     -
+
+The strobe moves from d + 34 to d + 35 (one half cycle wide, the latch decides
+in under 1.9 ns at ss_cold). With the strobe on the same edge as the end of neg,
+pair B lost the last 0.1 ns of its window, which left 0.88 mV of A - B for 37 mV
+of IF offset at tt.
+
+The demodulator with its latch draws 0.19 mA at ss_cold, 0.26 mA at tt and
+0.30 mA at ff_cold, about 0.12 mA of it at tt in the two dividers.
+
+StrongARM with two input pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Element
+     - Size
+     - Reason
+   * - Input pairs (4 devices, one common source)
+     - sg13_lv_nmos 112 um / 0.5 um ng 16
+     - 0.52 mV of Vt sigma each
+   * - Clocked tail
+     - sg13_lv_nmos 4 um / 0.13 um ng 1 (was 16 um ng 4)
+     - A weak tail runs the inputs at low current density, so the
+       integration gain is high and the latch devices' offsets are divided
+       by more
+   * - Cross-coupled NMOS
+     - 8 um / 1 um ng 2
+     -
+   * - Cross-coupled PMOS
+     - 8 um / 0.5 um ng 2
+     -
+   * - Precharge
+     - 4 x sg13_lv_pmos 1 um / 0.13 um, and one on the common source
+     - The common-source reset raises kickback about four times and showed
+       no measured benefit, so it should go (not yet run without it)
+   * - Output inverters
+     - 0.5 um / 0.75 um on each side
+     - Equal loads
+
+Figures
+~~~~~~~
+
+Common mode and flip point (DR38, DR39). Each deck holds nine copies of the
+demodulator and a transistor StrongARM (the first sizing below, not the
+proposed one) on the same controls, from a 1 us supply ramp. The flip point is the in-phase 5 MHz IF
+that brings the latch's drain difference, read when the drains' mean has fallen
+by 0.2 V, back to that of the copy without offset. It is calibrated by a copy
+with the same offset and 1 mV of tone. dCM is CM(A) - CM(B) at the strobe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Proposed cell (``beatsz_*``, ``beatsz20_*``)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Beats run
+     - 20
+     - 40
+     - 20
+     - 20
+   * - A - B per mV of IF (mV)
+     - 13.4
+     - 10.2
+     - 8.0
+     - 19.4
+   * - CM at the strobe less vclr, beat 0 / settled (mV)
+     - -2.1 / -2.9
+     - -3.7 / -3.7
+     - -7.2 / -7.9
+     - +2.1 / +1.0
+   * - dCM, any offset (mV)
+     - -0.15
+     - -0.31
+     - -0.66
+     - -0.07
+   * - A - B, +-15 and +-37 mV of offset (uV)
+     - 0
+     - 1
+     - 0
+     - 1
+   * - Flip point, +-15 and +-37 mV (uV of IF)
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 20 20
+
+   * - Replica bias without input coupling, PMOS cascodes kept
+       (``beats_*``, 40 beats)
+     - tt
+     - ss_cold
+   * - CM at the strobe less vclr, settled (mV)
+     - -15.5
+     - -69.4 (fails 30 mV)
+   * - dCM at 15 / 37 mV of offset (mV)
+     - -0.39 / -0.41
+     - -1.90 / -2.12
+   * - A - B at 15 / 37 mV (mV)
+     - -0.005 / -0.016
+     - -0.35 / -0.82
+   * - Flip point, ideal latch, 15 / 37 mV (uV of IF)
+     - 0.4 / 1.3
+     - 36 / 98
+   * - Flip point, two-pair StrongARM, 15 / 37 mV (uV of IF)
+     - 38 / 70
+     - 200 / 426
+
+The second table is the fix the review asked for on its own. It holds the load
+gate through the beat, and at tt it cuts A - B for 37 mV to 16 uV. The
+two-pair latch still weights dCM by about two against A - B once the offset has
+steered both pairs, so 0.4 mV of dCM becomes 70 uV of IF, and at ss_cold, where
+the loads are in triode and the common mode drifts 69 mV a window, 426 uV
+(roughly 1.6 fF a pass in range 0). The dCM most likely comes from the clear,
+since it grows with the drift: the drift is dumped into
+vclr, which recovers before pair B's window opens but not before pair A's, and
+the transconductor's output nodes then share a different voltage into each pair.
+Coupling the input removes what the latch would weight, so the proposed cell
+reads no flip at any corner, with dCM still 0.07 to 0.66 mV.
+
+The common mode at the strobe is within 8 mV of vclr from the first beat at
+every corner, and moves by under 2 mV from beat to beat without reversing
+(ss_cold: -3.7, -1.7, -1.7, -2.1, -2.6, -3.0 mV, then -3.7 from beat 11).
+
+Latch offset (DR40), 30 samples at ss_cold, mos_ss_mismatch with
+``.options seed=7``, every device of the latch varied. A - B ramps by 0.3 mV a
+strobe, and the decision is read at the end of each strobe. The second column
+repeats the ramp with both pairs at 0.25 V, as the IF offset left them before
+input coupling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 14 14 22
+
+   * - Sizing
+     - Inputs / cross N / cross P / tail
+     - Sigma, A = B = 0 (mV)
+     - Sigma, A = B = 0.25 V (mV)
+     - Deck
+   * - 1
+     - 56/0.5, 4/0.5, 4/0.5, 16/0.13 ng 4
+     - not valid
+     -
+     - ``latch_mc_ss_cold``
+   * - 2
+     - 56/0.5, 8/1, 8/0.5, 16/0.13 ng 4
+     - 3.09 (mean +0.50)
+     - 4.90
+     - ``latch_mc2_ss_cold``
+   * - 3 (proposed)
+     - 112/0.5, 8/1, 8/0.5, 4/0.13 ng 1
+     - 1.07 (mean +0.14)
+     - 1.77
+     - ``latch_mc3_ss_cold``
+
+Sizing 1 was read from the first rising output edge, which output glitches
+near the threshold bias (mean -5.6 mV, sigma 3.1 mV), so it is discarded.
+Sizing 2 shows that the latch devices, not the inputs, set the offset while the
+tail runs the inputs hard: the input devices alone would give 1.5 mV. Sizing 3
+changes the input width and the tail together, so the share of each is not
+known. Its cost: 224 um2 of input gate, about 250 fF on each integrating
+capacitor (12 %), 17 to 24 fC drawn from the clock at its rising edge (15 to
+18 fF), and a common-mode kick of 81 to 139 mV on held 2 pF capacitors during
+the strobe (``latch_noise_*``). By estimate most of that kick comes from the
+common-source reset, since the source then falls from the supply rather than
+from about 0.25 V. The input devices' capacitance mismatch (2 nm of L) on that
+kick would add roughly 0.9 mV sigma, which the ideal-source ramp does not see,
+so the latch on its capacitors is estimated at about 1.4 mV.
+
+Transconductor swing (DR44): 37 mV of IF offset and a 20 mV tone in phase with
+window A. Smallest Vds - Vdsat (PSP vsat) over the last ten beats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Device
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Tail
+     - +0.025
+     - -0.032
+     - -0.078
+     - +0.120
+   * - Input pair
+     - -0.013
+     - -0.012
+     - -0.061
+     - +0.033
+   * - NMOS cascodes
+     - +0.084
+     - +0.188
+     - +0.130
+     - +0.025
+   * - Loads
+     - +0.113
+     - +0.163
+     - +0.098
+     - +0.122
+
+ff_cold holds every device in saturation, the smallest margin being the NMOS
+cascode at 25 mV at the end of window B. At the slow corners the tail and the
+pair sit at or just inside triode at rest, not because of the swing: the tail
+node is 0.18 V at ss_cold and 0.24 V at ss_hot. Before input coupling the same
+case put the NMOS cascode, the pair and the loads in triode at tt and ss_cold.
+The gates' DC level is now free, so raising it with vkn, or a cascode bias that
+follows the devices, should restore the margin. That is not run.
+
+Latch noise (DR45), an estimate from .noise of the input stage held in
+evaluation (tail on, drains held 0.2 V below the supply), over the noise
+bandwidth 1/(2T) of the integration time T, from the strobe to the drains'
+mean falling by the cross-coupled NMOS threshold (``latch_noise_*``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Density referred to A - B (nV/rtHz)
+     - 3.3
+     - 3.3
+     - 4.6
+     - 2.4
+   * - T (ps)
+     - 272
+     - 462
+     - 434
+     - 187
+   * - Noise referred to A - B (uV rms)
+     - 140
+     - 108
+     - 155
+     - 126
+
+At the 2 mV/fF floor that is at most 0.078 fF a vote, and at ss_hot in range 0
+the vote noise becomes sqrt(0.364^2 + 0.078^2) = 0.372 fF, against 0.394 fF
+with the review's 0.3 mV.
+
+Logic and timing
+~~~~~~~~~~~~~~~~
+
+**Beat to half a drive cycle (DR41).** This part is built. balance_search
+samples the inverted LO on the falling clock edge as well, which continues the
+beat at twice the rate, and times everything half a cycle earlier when the
+beat had already begun at the falling edge. The registration error now spans
+9 deg of the beat in place of 18 deg. The first cut's strobe, timed this way,
+reads 2.7 to 3.5 deg from the capacitive peak at the corners run so far, at
+both LO start phases of the benches (``search`` and ``search_shifted``, see
+doc/design_notes.rst). Over an arbitrary LO start phase the error moves within
+the 9 deg span, so with the window delay centred on that span the window
+phase stays within about 4.5 deg plus the corners' spread of about 3.5 deg,
+8 deg in all. The budget keeps the 10 deg of the phase row.
+
+**Votes (DR46, DR47).** votes[5:0] resets to 51 and is forced odd and at least
+one (the logic uses votes | 1). With 51 votes and two passes the noise divides
+by sqrt(pi / 4N) = 0.124, which brings the decision-noise rows under their
+first-budget limits of 0.05 fF in range 0 and 0.13 fF in range 1 (table
+below). A trial takes 52 beats (10.4 us) and a search of two passes about
+150 us at a 100 MHz drive.
+
+**Benches (DR42, DR43).** Both window positions run on transistors at every
+corner in CI, one pass each with one vote: ``search`` runs the first pass and
+``search_shifted`` the second (second_pass = 1, the LO half a drive cycle
+later). The shipped setting of two passes is run on transistors by a recorded
+make target, ``make search-two-pass``: both passes in one transient with three
+votes, at ss_cold and ff_cold in both ranges, with the LO start stepped over a
+whole drive cycle in four points. Its results, failures too, go in
+doc/design_notes.rst. Long averaging at 51 votes with noise and offsets is
+judged in the model-level search (noise_search). The demodulator adds about
+60 devices and four control edges a beat to the search benches, against the
+bank's 660, so their CPU time is estimated at about 1.3 times the present
+runs. The CI's time stays pending until it is measured.
+
+Residual budget of the third plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Systematic terms add, random terms enter at 3 sigma in power. N = 51. The
+decision's noise and offset in fF use the floor of 2 mV of A - B per fF
+(``decision_slope``); the vote noise figures are those of the second plan's
+.noise study (0.364 fF a vote at ss_hot in range 0, 0.481 fF at ss_cold in
+range 1) with the latch's noise added in power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 42
+
+   * - Term
+     - Range 0 (fF)
+     - Range 1 (fF)
+     - Source
+   * - Half step after rounding
+     - 1.24
+     - 2.48
+     - ``coverage.step_ff`` times 0.5 at wcs
+   * - Half-step tolerance (0.05 step)
+     - 0.12
+     - 0.25
+     - ``coverage.half_step_ratio``
+   * - Bank DNL (0.05 step)
+     - 0.12
+     - 0.25
+     - ``coverage.bank_dnl``
+   * - Window phase error times the conductance, (G/w) tan 10 deg
+     - 0.21
+     - 0.68
+     - ``window_phase``
+   * - Harmonic bias of the windows
+     - 0.06
+     - 0.15
+     - second plan's whole-chain transients
+   * - Offset left after two passes
+     - 0.01
+     - 0.01
+     - even-harmonic share (at most 0.0066) times a pass's offset, 3 sigma
+       2.1 fF from the latch's 1.4 mV
+   * - Decision noise, 3 sigma
+     - 0.14
+     - 0.18
+     - 0.372 and 0.487 fF a vote times 0.124
+   * - Sum
+     - 1.89
+     - 3.99
+     -
+   * - Limit (4 % of the span)
+     - 2.00
+     - 6.40
+     -
+
+A pass's own offset, the latch's 1.4 mV over 2 mV/fF, is 2.1 fF at 3 sigma,
+inside the bank's reach beyond either end once the bridge's mismatch is
+counted.
+
+Rows that judge it
+~~~~~~~~~~~~~~~~~~
+
+The rows are the second plan's, with these changes.
+
+- ``decision_zero`` replaces ``comp_zero`` and counts the window phase and the
+  harmonics together, because A - B at balance holds both. Its limit is the
+  sum of those two lines of the budget, 0.27 fF in range 0 and 0.83 fF in
+  range 1. This is looser than comp_zero's 0.1 fF only because comp_zero
+  judged the harmonics alone while ``strobe_phase`` judged the phase; the
+  budget lines are unchanged, and ``window_phase`` still holds the phase to
+  10 deg.
+- ``decision_noise_r0`` and ``decision_noise_r1`` keep 0.05 and 0.13 fF and
+  add the latch's noise.
+- ``offset_pass_r0`` and ``offset_pass_r1``: one pass's offset, 30 samples at
+  ss_cold, 3 sigma, at most 4 and 5 fF. ``offset_r0`` and ``offset_r1`` (the
+  two passes) keep 0.15 and 0.4 fF.
+- ``demod_cm``: with no loop, the row holds the capacitors' common mode at
+  each strobe within 30 mV of vclr from the fifth beat after the supply ramps
+  of ``startup``, and its change from beat to beat under 5 mV, every corner.
+- ``demod_headroom``: the transconductor's smallest Vds - Vdsat with 37 mV of
+  IF offset and a 20 mV tone, at least 0 V, every corner.
+
+Open before building
+~~~~~~~~~~~~~~~~~~~~
+
+- The tail and the pair sit at or just inside triode at the slow corners
+  (``demod_headroom`` fails at ss_cold and ss_hot). The pair's gate level,
+  which the coupling leaves free, is to be raised with the cascode's bias.
+  Not run.
+- The latch's offset was taken on ideal sources. Kickback through its input
+  capacitance mismatch is estimated at 0.9 mV more; the common-source reset
+  is to be removed and the offset run again on the 2 pF capacitors.
+- A mismatch run of the demodulator (the replica's spread of the common mode,
+  estimated at 7 mV a window) and the 20 us supply ramp were not run.
+
