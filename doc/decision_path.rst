@@ -546,6 +546,17 @@ limits of the first budget table.
 Third plan: the split window with a sampled input and a replica bias
 ----------------------------------------------------------------------
 
+This plan was reviewed before it was built (doc/design_review.rst, DR48 to
+DR52) and is not built. The review found no blocker and four major faults.
+Its vote noise came from the second plan's chain, before the drawn bank's
+wiring cut the bridge's output per fF by about 40 %; on the present chain the
+range 0 sum is 2.07 fF against 2.00 at 51 votes and still 2.04 fF at 63. At
+ss_hot no bias keeps the tail, the pair and the cascode in saturation
+together. No bench yet measures the offset rows once the input is coupled,
+and the search benches would take the whole CI's time. The rows stay pending
+after these three plans, with the figures of the first cut, until the rest of
+the specification is built.
+
 This plan answers DR38 to DR47. It keeps the second plan's decision: the RC
 ahead, windows of 14 half cycles around each capacitive peak on pairs A and
 B of 2 pF capacitors, the transconductor's pair and NMOS cascodes, a majority

@@ -475,3 +475,92 @@ harmonics unchanged, the settling after a code change and the unchanged load
 on ifp and ifn sound. Not checked: the StrongARM's noise and kickback, the
 bias's start-up, an abort between passes, the flow's latency on the new
 controls, flicker noise over 31 votes and range 0 phase figures at ff_cold.
+
+Review of the third plan
+------------------------
+
+The third plan of doc/decision_path.rst (split window with a sampled input,
+a replica bias and a larger latch) was read before it was built by a third
+reviewer, with the specification, the three plans and the reviews before it.
+The reviewer ran 17 decks of their own: the noise bench's .noise on the
+present chain weighted by the plan's windows, the plan's demodulator with the
+proposed latch at shifted biases, 13 mismatch samples of demodulator and
+latch at ss_cold, and the low-pass at each corner. No blocker was found. The
+plan was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR48
+     - The plan's vote noise (0.364 and 0.481 fF) came from the second plan's
+       chain decks, with 3 fF of wiring on sense and ref where the top cell
+       now carries the drawn bank's 154 and 147 fF. On the present chain a
+       vote costs 0.78 to 0.83 fF in range 0 and 0.93 to 1.02 fF in range 1,
+       so with 51 votes and two passes ``decision_noise_r0`` reads 0.104 fF
+       against 0.05 and the range 0 sum is 2.07 fF against 2.00. 63 votes
+       still give 2.04 fF. Range 1 closes at 4.20 fF.
+     - major
+     - Restate the vote noise on the chain as built. Range 0 needs at least
+       87 votes (a 7-bit field, about 250 us a search) or the bridge's
+       output per fF back from the bank's wiring.
+     - ``decision_noise_r0`` and ``decision_noise_r1`` at every corner on
+       the built chain.
+   * - DR49
+     - At ss_hot no gate level and cascode bias put the tail, the pair and
+       the NMOS cascode in saturation together: -0.077, -0.059 and +0.133 V
+       as proposed, and all three in triode with the gate 80 mV and the
+       cascode 150 mV higher. The shift that mends ss_cold puts the ff_cold
+       cascode at -0.054 V. The tail's Vdsat at ss_hot is about 0.32 V.
+     - major
+     - A wider tail at the same length with the replica's scaled alike, and
+       the cascode biased from a replica of the pair's source.
+     - ``demod_headroom`` at every corner.
+   * - DR50
+     - No bench measures the offset rows. The offset bench bisects a DC
+       current with the clocks held, which the input coupling and the window
+       difference reject, so it would read an end of its range. The pass
+       offset comes from the latch and the demodulator: each pair holds
+       10.9 mV sigma from the transconductor's own mismatch, which the
+       coupling does not remove, and A - B reads 0.20 mV sigma at zero input
+       over 13 samples at ss_cold.
+     - major
+     - A transient offset bench with the demodulator and latch, a ramped
+       5 MHz tone at both window positions, referred to fF by the decision
+       slope. About 66 CPU minutes against 27 now.
+     - ``offset_pass_r0/r1`` and ``offset_r0/r1`` on that bench.
+   * - DR51
+     - The CPU estimate of 1.3 times leaves out the longer segments: with
+       the second plan's 3.6 us a segment, the two search benches take about
+       238 CPU minutes, the whole 30-minute aim on 8 cores, and the CI about
+       460 CPU minutes before DR50's bench.
+     - major
+     - Time one ss_cold run before landing, shorten the CI segments (the
+       conductance segment to a make target) and keep two passes in a
+       recorded target.
+     - ``.ci/run`` bench times and ``ci_time``.
+   * - DR52
+     - The free-running 40-state counter assumes the LO at exactly 21/20 of
+       the drive. A pass is 365 beats (73 us), so 3.6 ppm of error drifts the
+       windows 10 deg, and 20 ppm drifts 55 deg (hand calculation).
+     - minor
+     - Restart the counter at every registered beat, as the first cut's
+       logic does.
+     - ``sar_tb`` with the LO 20 ppm off.
+
+The reviewer found sound: the two-pass sum and its rounding (S = 126 gives
+t = 63 with round high), the half-beat shift's inversion of A - B with the
+offset unchanged, the held value of the input coupling and its kT/C dropping
+out of A - B, the common mode over beats (the pairs within 0.63 mV, settled in
+8 beats), the replica bias under mismatch (-5.0 mV mean and 6.7 mV sigma from
+vclr, -19 mV at worst over 13 samples) and a decision slope of 2.0 to
+2.3 mV/fF at ss_hot. Not checked: the latch's flip point on its 2 pF
+capacitors with kickback, the logic (votes, an abort between passes, restart,
+the flow's latency), the harmonic bias and window phase over the LO's start
+phase on the present chain, noise with the LO running and flicker over votes,
+the bias's start-up, power and the two-pass target.
