@@ -9,6 +9,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "tv2": (133, 0), "tm2": (134, 0),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 PIN_LAYERS = {"m3": 30, "tm1": 126}
@@ -46,155 +47,223 @@ def via(cell, metals, x, y):
 # unit array
 # A tile is 4.4 um wide, for a thin vss line on Metal5 half-way between the
 # plates, and 9.6 um tall, for a Metal2 track of every gate net in every
-# row, so that every plate sees the same wiring below it.
-PITCH_X, PITCH_Y = 4.4, 9.6
+# row, so that every plate sees the same wiring below it. Rows pair up into
+# double rows, the lower row flipped, so that the two rows' plates face each
+# other 0.5 um apart across their shared vss rail and one TopMetal1 strap
+# covers both. A strap's edges load ref with about 35 aF/um each whatever lies
+# under them, so one strap for two rows halves that load.
+PITCH_X, PITCH_Y = 3.4, 9.6
 COLUMNS, ROWS = 14, 15
 SWITCH_X, SWITCH_Y = 0.3, 0.75
-CAP_X, CAP_Y = SWITCH_X + 0.5, 1.2
+CAP_X, CAP_Y = SWITCH_X + 0.5, 0.85
 STACK_X, STACK_Y = SWITCH_X + 1.12, 1.05
 GATE_X = SWITCH_X + 0.405
 TRACK_Y, TRACK_PITCH = 1.95, 0.48
+MIM_MIDDLE = CAP_Y + 0.625
 
-# Gate of each inner unit, by inner row from the bottom. Units sit in
-# side-by-side pairs of one gate, because a plate still couples to the plates
-# beside it through the vss line, and only a neighbour that switches with it
-# leaves its floor alone. A pair and the pair opposite it through the array's
-# centre share a gate, so every bit's centroid is the centre. A seeded search
-# placed the pairs so that each bit holds its share of edge and central
-# places, and so that each major carry changes about as many boundaries
-# between an on and an off plate as an average step does. The smallest bits
-# and the half elements sit on the centre row, each half element's lower unit
-# (its dummy switch on vss) at the left, where its top plate joins the vss
-# ring. The right column of the ring collects ref.
-GATES = [row.split() for row in [
-    "rt4 rt4 rt5 rt5 t3 t3 rt3 rt3 t5 t5 range range",
-    "rt3 rt3 t5 t5 range range rt5 rt5 t4 t4 t5 t5",
-    "t4 t4 range range rt4 rt4 t4 t4 rt5 rt5 rt5 rt5",
-    "t2 t2 t5 t5 range range range range rt5 rt5 t5 t5",
-    "t3 t3 t4 t4 rt4 rt4 rt5 rt5 t5 t5 rt5 rt5",
-    "vss rround rt5 rt5 t5 t5 t5 t5 rt2 rt2 rt4 rt4",
-    "vss round rt1 range t1 t0 rt0 t1 range rt1 range range",
-    "rt4 rt4 rt2 rt2 t5 t5 t5 t5 rt5 rt5 range range",
-    "rt5 rt5 t5 t5 rt5 rt5 rt4 rt4 t4 t4 t3 t3",
-    "t5 t5 rt5 rt5 range range range range t5 t5 t2 t2",
-    "rt5 rt5 rt5 rt5 t4 t4 rt4 rt4 range range t4 t4",
-    "t5 t5 t4 t4 rt5 rt5 range range t5 t5 rt3 rt3",
-    "range range t5 t5 rt3 rt3 t3 t3 rt5 rt5 rt4 rt4",
+# Rows from the bottom: the ring, three double rows, the centre row, three
+# double rows and the ring. The lower row of each double row is flipped, and
+# so is the top ring row, so that every plate row but the centre one has its
+# partner row on one side and two track bands on the other.
+DOUBLE_ROWS = [(1, 2), (3, 4), (5, 6), (8, 9), (10, 11), (12, 13)]
+CENTRE_ROW = 7
+FLIPPED = {lower for lower, _ in DOUBLE_ROWS} | {ROWS - 1}
+
+# Gate of each inner unit. In a double row the two units of a column share a
+# gate, so the plates that face each other switch together and their coupling
+# never reaches the floor. Side by side the units differ, with a vss line
+# between them. A column pair and the one opposite it through the array's
+# centre share a gate, so every bit's centroid is the centre, but for bit 1,
+# whose t1 and rt1 pairs sit opposite each other next to the centre. A seeded
+# search on the extracted couplings placed the pairs against carry DNL. The
+# centre row holds the single units: bit 0 in the middle, the round half
+# element at the left and range units. A half element's lower unit (its
+# dummy switch on vss, gate "vss") has its top plate on the vss ring at the
+# left. The second half element is the left column of the third double row,
+# lower unit below.
+PAIRS = [row.split() for row in [
+    "rt3 rt5 rt4 range rt5 range rt5 rt5 rt5 range t4 t4",
+    "t5 t5 t5 rt5 t5 t2 t3 t3 t5 t4 rt4 t5",
+    "range rt5 t5 rt5 rt2 t1 rt4 range t5 t4 rt4 rt3",
+    "rt3 rt4 t4 t5 range rt4 rt1 rt2 rt5 t5 rt5 range",
+    "t5 rt4 t4 t5 t3 t3 t2 t5 rt5 t5 t5 t5",
+    "t4 t4 range rt5 rt5 rt5 range rt5 range rt4 rt5 rt3",
 ]]
+CENTRE = "vss round range range range t0 rt0 range range range rround vss".split()
 TRACKS = ["t0", "t1", "t2", "t3", "t4", "t5", "rt0", "rt1", "rt2", "rt3", "rt4", "rt5",
           "round", "rround", "range", "vss"]
-HALF_LOWER = [(6, 1), (7, 1)]
+HALF_LOWER = [(CENTRE_ROW, 1), (CENTRE_ROW, COLUMNS - 2)]
+HALF_UPPER = [(CENTRE_ROW, 2), (CENTRE_ROW, COLUMNS - 3)]
+
+
+def gate_of(row, column):
+    """Gate net of an inner unit."""
+    if row == CENTRE_ROW:
+        return CENTRE[column - 1]
+    for index, (lower, upper) in enumerate(DOUBLE_ROWS):
+        if row in (lower, upper):
+            return PAIRS[index][column - 1]
+    raise ValueError(row)
+
+
+def at(row, local):
+    """Height in the array of a height measured in the row from its rail."""
+    if row in FLIPPED:
+        return (row + 1) * PITCH_Y - local
+    return row * PITCH_Y + local
+
+
+def span(row, low, high):
+    return sorted((at(row, low), at(row, high)))
+
+
+def rail_middles():
+    """Middle of each vss rail; the two rows of a double row share theirs."""
+    middles = sorted({round(at(row, 0.15), 3) for row in range(ROWS)})
+    merged = []
+    for y in middles:
+        if merged and y - merged[-1][-1] < 0.5:
+            merged[-1].append(y)
+        else:
+            merged.append([y])
+    return [sum(group) / len(group) for group in merged]
+
+
+def place_in_row(cell, child, row, x, local):
+    rotation = db.DTrans.M0 if row in FLIPPED else db.DTrans.R0
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, db.DVector(x, at(row, local)))))
 
 
 def tile(cell, column, row, gate_track):
     """One unit: the switch, its gate to a track, its drain up to the plate, and the plate above."""
-    x, y = column * PITCH_X, row * PITCH_Y
-    place(cell, device("nmos", w="0.6u", l="0.13u", ng=1), x + SWITCH_X, y + SWITCH_Y)
-    place(cell, device("cmim", w="1.25u", l="1.25u"), x + CAP_X, y + CAP_Y)
+    x = column * PITCH_X
+    place_in_row(cell, device("nmos", w="0.6u", l="0.13u", ng=1), row, x + SWITCH_X, SWITCH_Y)
+    place_in_row(cell, device("cmim", w="1.25u", l="1.25u"), row, x + CAP_X, CAP_Y)
 
     # source to the row's rail
-    rect(cell, "m1", x + SWITCH_X + 0.07, y + 0.15, x + SWITCH_X + 0.23, y + SWITCH_Y + 0.1)
+    low, high = span(row, 0.15, SWITCH_Y + 0.1)
+    rect(cell, "m1", x + SWITCH_X + 0.07, low, x + SWITCH_X + 0.23, high)
 
     # gate contact above the channel, then Metal1 up to its track
-    rect(cell, "poly", x + SWITCH_X + 0.34, y + SWITCH_Y + 0.7, x + SWITCH_X + 0.47, y + 1.83)
-    rect(cell, "poly", x + GATE_X - 0.15, y + 1.53, x + GATE_X + 0.15, y + 1.83)
-    rect(cell, "cont", x + GATE_X - 0.08, y + 1.6, x + GATE_X + 0.08, y + 1.76)
-    track_y = y + TRACK_Y + TRACK_PITCH * gate_track
-    rect(cell, "m1", x + GATE_X - 0.125, y + 1.55, x + GATE_X + 0.125, track_y + 0.15)
-    rect(cell, "v1", x + GATE_X - 0.095, track_y - 0.095, x + GATE_X + 0.095, track_y + 0.095)
+    low, high = span(row, SWITCH_Y + 0.7, 1.83)
+    rect(cell, "poly", x + SWITCH_X + 0.34, low, x + SWITCH_X + 0.47, high)
+    low, high = span(row, 1.53, 1.83)
+    rect(cell, "poly", x + GATE_X - 0.15, low, x + GATE_X + 0.15, high)
+    low, high = span(row, 1.6, 1.76)
+    rect(cell, "cont", x + GATE_X - 0.08, low, x + GATE_X + 0.08, high)
+    track = TRACK_Y + TRACK_PITCH * gate_track
+    low, high = span(row, 1.55, track + 0.15)
+    rect(cell, "m1", x + GATE_X - 0.125, low, x + GATE_X + 0.125, high)
+    y = at(row, track)
+    rect(cell, "v1", x + GATE_X - 0.095, y - 0.095, x + GATE_X + 0.095, y + 0.095)
 
     # drain to the plate
-    rect(cell, "m1", x + SWITCH_X + 0.58, y + STACK_Y - 0.2, x + STACK_X + 0.2, y + STACK_Y + 0.2)
-    via(cell, ("m1", "m5"), x + STACK_X, y + STACK_Y)
+    low, high = span(row, STACK_Y - 0.2, STACK_Y + 0.2)
+    rect(cell, "m1", x + SWITCH_X + 0.58, low, x + STACK_X + 0.2, high)
+    via(cell, ("m1", "m5"), x + STACK_X, at(row, STACK_Y))
 
 
-def dummy(cell, column, row, grounded):
-    """A ring unit: the plate alone, both its plates on vss, or on ref in the collecting column."""
-    x, y = column * PITCH_X, row * PITCH_Y
-    place(cell, device("cmim", w="1.25u", l="1.25u"), x + CAP_X, y + CAP_Y)
+def dummy(cell, column, row, grounded=True):
+    """A ring unit: the plate alone, both its plates on vss."""
+    x = column * PITCH_X
+    place_in_row(cell, device("cmim", w="1.25u", l="1.25u"), row, x + CAP_X, CAP_Y)
     if grounded:
-        rect(cell, "m1", x + STACK_X - 0.2, y + 0.15, x + STACK_X + 0.2, y + STACK_Y + 0.2)
-        via(cell, ("m1", "m5"), x + STACK_X, y + STACK_Y)
+        low, high = span(row, 0.15, STACK_Y + 0.2)
+        rect(cell, "m1", x + STACK_X - 0.2, low, x + STACK_X + 0.2, high)
+        via(cell, ("m1", "m5"), x + STACK_X, at(row, STACK_Y))
 
 
 def unit_array():
     cell = layout.create_cell("trim_bank_array")
     width, height = COLUMNS * PITCH_X, ROWS * PITCH_Y
     for row in range(ROWS):
-        y = row * PITCH_Y
-
         # vss rail over a substrate tie, the length of the row
-        rect(cell, "m1", -1.0, y, width, y + 0.3)
-        rect(cell, "activ", -1.0, y, width, y + 0.3)
-        rect(cell, "psd", -1.03, y - 0.03, width + 0.03, y + 0.33)
-        for column in range(COLUMNS):
-            x = column * PITCH_X + 2.2
-            rect(cell, "cont", x - 0.08, y + 0.07, x + 0.08, y + 0.23)
+        low, high = span(row, 0, 0.3)
+        rect(cell, "m1", -1.0, low, width, high)
+        rect(cell, "activ", -1.0, low, width, high)
+        rect(cell, "psd", -1.03, low - 0.03, width + 0.03, high + 0.03)
 
         for column in range(COLUMNS):
             inner = 1 <= column < COLUMNS - 1 and 1 <= row < ROWS - 1
             if inner:
-                net = GATES[row - 1][column - 1]
-                tile(cell, column, row, TRACKS.index(net))
+                tile(cell, column, row, TRACKS.index(gate_of(row, column)))
             else:
-                dummy(cell, column, row, column < COLUMNS - 1 or row in (0, ROWS - 1))
+                dummy(cell, column, row)
 
         # gate tracks, out to the right edge
         if 1 <= row < ROWS - 1:
             for index in range(len(TRACKS)):
-                track_y = y + TRACK_Y + TRACK_PITCH * index
-                rect(cell, "m2", PITCH_X, track_y - 0.13, width, track_y + 0.13)
+                y = at(row, TRACK_Y + TRACK_PITCH * index)
+                rect(cell, "m2", PITCH_X, y - 0.13, width, y + 0.13)
 
-    # vss spine that joins the rails
-    rect(cell, "m1", -1.0, 0, -0.4, height - PITCH_Y + 0.3)
+    # vss spine that joins the rails and ties the lines between plate rows
+    rect(cell, "m1", -1.0, 0, -0.4, height)
+    for y in rail_middles():
+        for column in range(COLUMNS):
+            x = column * PITCH_X + 2.2
+            rect(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
-    # Metal5 grid on vss half-way between the plates, tied to the rails in
-    # every row. Without it a plate coupled to its neighbours' plates, so its
-    # off floor depended on whether they were on, and the DNL on extraction
-    # reached a step. Lines close to the plates cost reach instead.
-    plate_right = CAP_X + 1.85
-    gap = PITCH_X - 2.45
-    for column in range(COLUMNS - 1):
-        x = column * PITCH_X + plate_right + gap / 2
-        rect(cell, "m5", x - 0.1, 0, x + 0.1, height - PITCH_Y + 0.3)
-        for row in range(ROWS):
-            rect(cell, "m5", x - 0.1, row * PITCH_Y - 0.05, x + 0.1, row * PITCH_Y + 0.35)
-            via(cell, ("m1", "m5"), x, row * PITCH_Y + 0.15)
-    for row in range(ROWS - 1):
-        y = row * PITCH_Y + CAP_Y + 1.85 + (PITCH_Y - 2.45) / 2
-        rect(cell, "m5", 0, y - 0.15, width, y + 0.15)
+    # Metal5 lines on vss along the middle of the track bands, between plate
+    # rows that do not face each other. Side by side the plates have no line
+    # between them: lines under the straps loaded ref with 0.37 fF a
+    # crossing, so the placement balances the plates' coupling instead.
+    plate_rows = sorted(span(row, CAP_Y - 0.6, CAP_Y + 1.85) for row in range(ROWS))
+    for (_, top), (bottom, _) in zip(plate_rows, plate_rows[1:]):
+        if bottom - top > 2.0:
+            y = (top + bottom) / 2
+            rect(cell, "m5", -0.8, y - 0.15, width, y + 0.15)
+            via(cell, ("m1", "m5"), -0.6, y)
 
     # half elements: each lower unit's plate joins its partner's on Metal4
-    for row, column in HALF_LOWER:
-        y = row * PITCH_Y + STACK_Y
-        rect(cell, "m4", column * PITCH_X + STACK_X - 0.2, y - 0.2, (column + 1) * PITCH_X + STACK_X + 0.2, y + 0.2)
+    for (row, column), (upper_row, upper_column) in zip(HALF_LOWER, HALF_UPPER):
+        x1, y1 = column * PITCH_X + STACK_X, at(row, STACK_Y)
+        x2, y2 = upper_column * PITCH_X + STACK_X, at(upper_row, STACK_Y)
+        rect(cell, "m4", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
 
-    # TopMetal1: a stripe along each inner row for the top plates, as tall as
-    # the bottom plates so that it screens them from above, ending on
-    # the right column of the ring, whose dummies are tied to it through
-    # TopVia1. The rest of the ring is on vss, tied to its dummies' plates.
-    pad_low, pad_high = CAP_Y - 0.005, CAP_Y + 1.255
-    stripe_low, stripe_high = pad_low - 0.8, pad_high + 0.8
-    lower_rows = [row for row, _ in HALF_LOWER]
-    left_outer = CAP_X - 0.95
-    right_outer = (COLUMNS - 1) * PITCH_X + CAP_X + 2.2
-    for row in range(1, ROWS - 1):
-        y = row * PITCH_Y
-        first = 2 if row in lower_rows else 1
-        rect(cell, "tm1", first * PITCH_X + CAP_X - 0.005, y + stripe_low, right_outer, y + stripe_high)
+    # TopMetal1: one strap over each double row's MIM pads, and one over the
+    # centre row that reaches past its plates' lower edge about as far as a
+    # double row's strap reaches past its upper row's. The centre row's strap
+    # runs between the half elements, whose lower units' pads join the vss
+    # ring at either end. A TopMetal2 bus over the second last inner column
+    # joins the straps, so that the ring is on vss all round and both edge
+    # columns see the same.
+    reach = 0.82
+    first_x = PITCH_X + CAP_X - 0.005
+    last_x = (COLUMNS - 2) * PITCH_X + CAP_X + 1.255
+    bus_x = (COLUMNS - 3) * PITCH_X + CAP_X + 0.625
+    straps = []
+    for lower, upper in DOUBLE_ROWS:
+        low, high = at(lower, MIM_MIDDLE) - reach, at(upper, MIM_MIDDLE) + reach
+        straps.append(round((low + high) / 2, 2))
+        rect(cell, "tm1", first_x, low, last_x, high)
+    low = at(CENTRE_ROW, CAP_Y - 0.6) - 0.25
+    high = at(CENTRE_ROW, MIM_MIDDLE) + reach
+    straps.append(round((low + high) / 2, 2))
+    rect(cell, "tm1", first_x + PITCH_X, low, bus_x + 0.95, high)
+
+    # TopMetal2 bus, a TopVia2 on each strap
+    for y in straps:
+        rect(cell, "tv2", bus_x - 0.45, y - 0.45, bus_x + 0.45, y + 0.45)
+    rect(cell, "tm2", bus_x - 1.0, min(straps) - 1.0, bus_x + 1.0, max(straps) + 1.0)
+
+    # vss ring tops: a bar over each ring column, tied to its dummies' plates
+    # through TopVia1, and a stripe along each ring row
+    bars = [(CAP_X - 0.95, CAP_X + 1.255),
+            ((COLUMNS - 1) * PITCH_X + CAP_X - 0.005, (COLUMNS - 1) * PITCH_X + CAP_X + 2.2)]
     for row in (0, ROWS - 1):
-        rect(cell, "tm1", left_outer, row * PITCH_Y + stripe_low, right_outer, row * PITCH_Y + stripe_high)
-    rect(cell, "tm1", left_outer, stripe_low, CAP_X + 1.255, (ROWS - 1) * PITCH_Y + stripe_high)
-    rect(cell, "tm1", (COLUMNS - 1) * PITCH_X + CAP_X - 0.005, PITCH_Y + stripe_low, right_outer,
-         (ROWS - 2) * PITCH_Y + stripe_high)
-    for row, column in HALF_LOWER:
-        rect(cell, "tm1", CAP_X + 1.255, row * PITCH_Y + stripe_low, PITCH_X + CAP_X + 1.255, row * PITCH_Y + stripe_high)
-    for row in range(1, ROWS - 1):
-        y = row * PITCH_Y + CAP_Y + 0.42
-        rect(cell, "tv1", CAP_X - 0.5, y, CAP_X - 0.08, y + 0.42)
+        y = at(row, MIM_MIDDLE)
+        rect(cell, "tm1", bars[0][0], y - 0.82, bars[1][1], y + 0.82)
+    for left, right in bars:
+        rect(cell, "tm1", left, at(0, MIM_MIDDLE) - 0.82, right, at(ROWS - 1, MIM_MIDDLE) + 0.82)
+    for row in range(ROWS):
+        y = at(row, MIM_MIDDLE)
+        rect(cell, "tv1", CAP_X - 0.5, y - 0.21, CAP_X - 0.08, y + 0.21)
         x = (COLUMNS - 1) * PITCH_X + CAP_X
-        rect(cell, "tv1", x + 1.33, y, x + 1.75, y + 0.42)
-    return cell, right_outer - 1.0, (ROWS // 2) * PITCH_Y + CAP_Y + 0.625
+        rect(cell, "tv1", x + 1.33, y - 0.21, x + 1.75, y + 0.21)
+    y = at(CENTRE_ROW, MIM_MIDDLE)
+    rect(cell, "tm1", bars[0][1] - 0.1, y - 0.82, PITCH_X + CAP_X + 1.255, y + 0.82)
+    rect(cell, "tm1", (COLUMNS - 2) * PITCH_X + CAP_X - 0.005, y - 0.82, bars[1][0] + 0.1, y + 0.82)
+    return cell, bus_x, at(CENTRE_ROW, MIM_MIDDLE)
 
 
 # range gate
@@ -287,32 +356,30 @@ for name, x in bus_x.items():
 # bank tracks to their buses
 for row in range(1, ROWS - 1):
     for index, net in enumerate(TRACKS):
-        y = row * PITCH_Y + TRACK_Y + TRACK_PITCH * index
+        y = at(row, TRACK_Y + TRACK_PITCH * index)
         rect(top, "m2", width, y - 0.13, bus_x[net] + 0.2, y + 0.13)
         rect(top, "v2", bus_x[net] - 0.095, y - 0.095, bus_x[net] + 0.095, y + 0.095)
 
 # rails to the vss bus
-for row in range(ROWS):
-    y = row * PITCH_Y + 0.15
+for y in rail_middles():
     rect(top, "m1", width, y - 0.15, bus_x["vss"] + 0.2, y + 0.15)
     via(top, ("m1", "m3"), bus_x["vss"], y)
 
 # floor tracks, all on vss, through a strap left of the mirrored array
 strap_x = -2.0 - width - 1.0
 rect(top, "m3", strap_x - 0.15, 0, strap_x + 0.15, height)
-for row in range(ROWS):
-    y = row * PITCH_Y + 0.15
+for y in rail_middles():
     rect(top, "m1", strap_x - 0.2, y - 0.15, -2.0 - width, y + 0.15)
     via(top, ("m1", "m3"), strap_x, y)
-    if 1 <= row < ROWS - 1:
-        for index in range(len(TRACKS)):
-            y = row * PITCH_Y + TRACK_Y + TRACK_PITCH * index
-            rect(top, "m2", strap_x - 0.2, y - 0.13, -2.0 - width, y + 0.13)
-            rect(top, "v2", strap_x - 0.095, y - 0.095, strap_x + 0.095, y + 0.095)
+for row in range(1, ROWS - 1):
+    for index in range(len(TRACKS)):
+        y = at(row, TRACK_Y + TRACK_PITCH * index)
+        rect(top, "m2", strap_x - 0.2, y - 0.13, -2.0 - width, y + 0.13)
+        rect(top, "v2", strap_x - 0.095, y - 0.095, strap_x + 0.095, y + 0.095)
 
 # the two arrays' vss spines meet in the gap
-for row in range(ROWS):
-    rect(top, "m1", -1.6, row * PITCH_Y, -0.4, row * PITCH_Y + 0.3)
+for y in rail_middles():
+    rect(top, "m1", -1.6, y - 0.15, -0.4, y + 0.15)
 
 # range gates below the buses, ports to the buses on Metal2
 gate_x = bus_x["vdd"] + 1.5
@@ -331,8 +398,8 @@ def label(name, metal, x, y):
     top.shapes(layout.layer(PIN_LAYERS[metal], 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
 
-label("ref", "tm1", ref_x, ref_y)
-label("floor", "tm1", -2.0 - ref_x, ref_y)
+label("ref", "tm1", ref_x - 2 * PITCH_X, ref_y)
+label("floor", "tm1", -2.0 - ref_x + 2 * PITCH_X, ref_y)
 for name in ["t0", "t1", "t2", "t3", "t4", "t5", "round", "range", "vdd", "vss"]:
     label(name, "m3", bus_x[name], height - 0.5)
 
