@@ -45,13 +45,13 @@ def via(cell, metals, x, y):
 
 
 # unit array
-# A tile is 4.4 um wide, for a thin vss line on Metal5 half-way between the
-# plates, and 9.6 um tall, for a Metal2 track of every gate net in every
-# row, so that every plate sees the same wiring below it. Rows pair up into
-# double rows, the lower row flipped, so that the two rows' plates face each
-# other 0.5 um apart across their shared vss rail and one TopMetal1 strap
-# covers both. A strap's edges load ref with about 35 aF/um each whatever lies
-# under them, so one strap for two rows halves that load.
+# A tile is 9.6 um tall, for a Metal2 track of every gate net in every row, so
+# that every plate sees the same wiring below it. Rows pair up into double
+# rows, the lower row flipped, so that the two rows' plates face each other
+# 0.5 um apart across their shared vss rail and one TopMetal1 strap covers
+# both. Each edge of a strap loads ref with about 35 aF/um whatever lies below
+# it, so one strap for two rows halves that load. Tiles are 3.4 um wide: with
+# no line between side-by-side plates, a wider tile only lengthens the straps.
 PITCH_X, PITCH_Y = 3.4, 9.6
 COLUMNS, ROWS = 14, 15
 SWITCH_X, SWITCH_Y = 0.3, 0.75
@@ -71,16 +71,15 @@ FLIPPED = {lower for lower, _ in DOUBLE_ROWS} | {ROWS - 1}
 
 # Gate of each inner unit. In a double row the two units of a column share a
 # gate, so the plates that face each other switch together and their coupling
-# never reaches the floor. Side by side the units differ, with a vss line
-# between them. A column pair and the one opposite it through the array's
-# centre share a gate, so every bit's centroid is the centre, but for bit 1,
-# whose t1 and rt1 pairs sit opposite each other next to the centre. A seeded
-# search on the extracted couplings placed the pairs against carry DNL. The
-# centre row holds the single units: bit 0 in the middle, the round half
-# element at the left and range units. A half element's lower unit (its
-# dummy switch on vss, gate "vss") has its top plate on the vss ring at the
-# left. The second half element is the left column of the third double row,
-# lower unit below.
+# never reaches the floor. Side by side the plates couple about 0.16 fF, and an
+# off plate next to an on one sees that as floor, so the pairs were placed by
+# a seeded search on the extracted couplings until each major carry changes
+# the floor as much as an average step does. A column pair and the one
+# opposite it through the array's centre share a gate, so every bit's centroid
+# is the centre, but for bit 1, whose t1 and rt1 pairs sit opposite each other
+# next to the centre. The centre row holds the single units: bit 0 in the
+# middle, range units, and a half element at each end, its lower unit (dummy
+# switch, gate "vss") outermost, where its top plate joins the vss ring.
 PAIRS = [row.split() for row in [
     "rt3 rt5 rt4 range rt5 range rt5 rt5 rt5 range t4 t4",
     "t5 t5 t5 rt5 t5 t2 t3 t3 t5 t4 rt4 t5",
@@ -163,14 +162,13 @@ def tile(cell, column, row, gate_track):
     via(cell, ("m1", "m5"), x + STACK_X, at(row, STACK_Y))
 
 
-def dummy(cell, column, row, grounded=True):
+def dummy(cell, column, row):
     """A ring unit: the plate alone, both its plates on vss."""
     x = column * PITCH_X
     place_in_row(cell, device("cmim", w="1.25u", l="1.25u"), row, x + CAP_X, CAP_Y)
-    if grounded:
-        low, high = span(row, 0.15, STACK_Y + 0.2)
-        rect(cell, "m1", x + STACK_X - 0.2, low, x + STACK_X + 0.2, high)
-        via(cell, ("m1", "m5"), x + STACK_X, at(row, STACK_Y))
+    low, high = span(row, 0.15, STACK_Y + 0.2)
+    rect(cell, "m1", x + STACK_X - 0.2, low, x + STACK_X + 0.2, high)
+    via(cell, ("m1", "m5"), x + STACK_X, at(row, STACK_Y))
 
 
 def unit_array():
