@@ -27,8 +27,8 @@ rdn dns dn 60
 * bridge and bank, sensed by a plain capacitor swept by alter
 xbridge dp dn sense ref outp outn rng vdd 0 bridge
 xbank ref sense t0 t1 t2 t3 t4 t5 round rng vdd 0 trim_bank
-xwsense sense 0 cparasitic c=154f
-xwref ref 0 cparasitic c=147f
+xwsense sense 0 cparasitic c=77f
+xwref ref 0 cparasitic c=79f
 csensor sense 0 10f
 
 * next stage: mixer held in the lop phase, IF amplifier, the ADC and the comparator

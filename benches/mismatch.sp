@@ -29,8 +29,8 @@ xbridge dp dn sense ref outp outn rng vdd 0 bridge
 xbank ref sense t0 t1 t2 t3 t4 t5 round rng vdd 0 trim_bank
 xwdp dp 0 cparasitic c=15f
 xwdn dn 0 cparasitic c=15f
-xwsense sense 0 cparasitic c=154f
-xwref ref 0 cparasitic c=147f
+xwsense sense 0 cparasitic c=77f
+xwref ref 0 cparasitic c=79f
 
 * load: mixer held in the lop phase, IF amplifier, the ADC and the comparator
 vlop lop_in 0 {vdd}

@@ -155,9 +155,29 @@ The bank is drawn by ``layout/trim_bank.py`` as an array of 12 by 13 unit
 tiles inside a ring of dummy units, with the floor replica as the same array
 mirrored beside it. Each tile holds a unit's plate over its own switch, whose
 drain climbs to the plate through a via stack and whose gate reaches a Metal2
-track of its net. ``signoff run signoff/trim_bank.toml`` judges the DNL of the
-extracted bank in ``bank``. The figures below come from that bench on the
-extraction.
+track of its net. The rows pair up into six double rows, the lower row
+flipped, so that the two plates of a column face each other 0.5 um apart
+across their shared vss rail. Both belong to the same gate, and one
+TopMetal1 strap covers both rows' MIM pads. The centre row holds bit 0, six
+range units and a half element at each end, under its own strap. A
+TopMetal2 bus over the second last column joins the seven straps, and the
+ring is on vss all round. ``signoff run signoff/trim_bank.toml`` judges the
+DNL of the extracted bank in ``bank``. All figures in this section come from
+the extraction: loads are summed over the netlist that ``signoff extract
+signoff/trim_bank.toml`` writes, step and DNL are from ``bank``.
+
+======================================  ===========  ===========
+Load on the arm nodes (fF)              Previous     Double rows
+======================================  ===========  ===========
+ref to vss and substrate                62.5         27.5
+ref to the gate tracks                  23.0         9.2
+floor to vss and substrate              85.1         36.7
+ref or floor to its own units' plates   44.7         41.5
+======================================  ===========  ===========
+
+The plates' part switches with the units and adds to them. At code 0 in
+range 0, ``bank`` reads 151.0 fF on ref at ff_cold, where the previous
+drawing read 226.4 fF.
 
 **Plates that coupled to their neighbours.** The first array had tiles
 2.9 um wide, which left 0.45 um between bottom plates. Each plate coupled
@@ -167,9 +187,8 @@ moved with the code and the DNL reached 1.01 steps at ff_cold in range 0.
 Vss lines on Metal5 0.24 um from the plates cut the DNL to 0.20 but doubled
 the plates' load, and the step fell to 1.54 fF at tt in range 0, which left
 the top of range 1 at ff_cold near 204 fF against the 256 fF that the reach
-row asks for. The tiles are now 4.4 um wide with a thin vss line half-way
-between plates, a vss line between rows, and TopMetal1 over the whole plate,
-which puts part of the plate's load on ref, where it adds to the unit.
+row asks for. The tiles then became 4.4 um wide with a thin vss line half-way
+between plates, a vss line between rows, and TopMetal1 over the whole plate.
 
 **Plates with different surroundings.** With the lines in place the DNL was
 still 0.09 steps. Rows carried only the gate tracks of their own bits, and
@@ -177,33 +196,84 @@ bit 5 sat in the outer rows, so the bits' plates saw different wiring, a few
 aF apart per plate. Every row now carries a track of every gate net, and the
 units are spread so that each bit holds its share of edge and central
 places. That gave 0.054 steps at ff_cold in range 1. The rest was the
-remaining 0.02 fF between side-by-side plates. Units now sit in side-by-side
-pairs of one gate, and a seeded search placed the pairs so that each major
-carry changes about as many boundaries between on and off plates as an
-average step. The largest DNL is 0.047 steps (ff_cold, range 0, the carry
-from 31 to 32), and every corner passes.
+remaining 0.02 fF between side-by-side plates. Units were put in side-by-side
+pairs of one gate, placed by a seeded search, and the largest DNL came to
+0.047 steps (ff_cold, range 0, the carry from 31 to 32).
 
-**Reach on the extraction.** Each drawn plate carries about 0.9 fF of
-wiring to vss and the gate tracks, against the 0.15 fF of the scratch check,
-and 0.29 fF more to ref, which adds to the unit. ``coverage`` was run by hand
-on a scratch copy of ``signoff/bilharm.toml`` that takes the bank from its
-layout. The smallest reach is 11.2 % above full scale at ff_cold and 16.1 %
-below air at ss_cold, both in range 1, so the rows hold with little room at
-the top. The half step reads 0.464 to 0.471 there, against 0.50 on the
-schematic, because the half element's middle node carries two plates and the
-strap between them.
+**Arm nodes loaded by the TopMetal1 stripes.** That drawing put 85.5 fF from
+ref and 85.1 fF from floor on everything but their units' plates, which cut
+the bridge's output per fF by about 40 %. Most of it was TopMetal1. In the
+extraction each edge of a strap carries about 35 aF/um to the substrate
+whatever lies below it: a lone strap 20 um long and 1.64 um wide extracts at
+1.80 fF, and still at 1.13 fF with Metal5 reaching 5 um past both edges. A
+vss line under a strap adds about 0.15 fF for every 1.64 um of strap that
+crosses it. These test structures, and the drawing with ref-tied lines below,
+were extracted by Magic with the kit's rules outside signoff. Stripes cut to the 1.64 um minimum gave 69.4 fF on ref. One strap
+over two facing rows halves the edges, but with the vss lines still under it
+ref read 72.3 fF, 0.37 fF for each crossing. Lines tied to ref instead read
+60.6 fF, and moved about 0.29 fF of each plate's load from vss to ref, which
+would raise the step by about a fifth, more than range 1's reach below air
+can take. Without lines between side-by-side plates ref read 52.0 fF at
+4.4 um tiles. The tiles are now 3.4 um wide, since without a line a wider
+tile only lengthens the straps, and the ring's right column, which carried
+ref under the old bus, is on vss with the bus on TopMetal2. Ref and floor
+each read 36.7 fF.
+
+**DNL with plates side by side and no line.** Neighbouring plates now couple
+up to 0.16 fF, about eight times the residue through the old lines. We model
+the extracted bank as a capacitance network, with on plates grounded and
+0.35 to 0.7 fF of switch under each off plate. It gave the previous drawing's
+DNL within 0.01 step of ``bank`` at ff_cold. A placement drawn at random
+under the centroid rule read up to 0.89 step in that model. A seeded search
+over the column pairs, on the model taken to second order in the plates'
+states, brought the model to 0.011 step, and ``bank`` reads 0.023 step at
+worst (ff_cold, range 1, the carry from 31 to 32). The model and the search
+are scratch scripts and are not kept.
+
+=========  ===================  ===================
+Corner     Range 0 (step)       Range 1 (step)
+=========  ===================  ===================
+tt         0.019                0.019
+ss_cold    0.014                0.017
+ss_hot     0.015                0.018
+ff_cold    0.023                0.023
+=========  ===================  ===================
+
+**DRC and LVS on the way.** The two rows of a double row first had a row of
+substrate contacts each on their shared rail, 0.14 um apart (Cnt.b), so the
+shared rail now has one row in its middle. The ring's top plates first
+floated, because their TopMetal1 bar reached no vss, and LVS found two
+extra nets. Every ring unit now has a TopVia1 onto its own plate. The second
+half element first sat in a double row, where its lower unit's vss pad
+needed a notch in the strap, and the notch left TopMetal1 1.45 um wide
+(TM1.a), so both half elements now sit at the ends of the centre row.
+
+**Step.** With no vss lines beside them the plates' floor fell, so the step
+rose from 1.899 to 2.108 fF at tt in range 0 and from 1.701 to 1.899 fF at
+ff_cold.
+
+**Reach on the extraction.** Each drawn plate carries about 0.50 fF of
+wiring to vss and the gate tracks (0.9 fF in the previous drawing, 0.15 fF
+in the scratch check), and 0.27 fF more to ref, which adds to the unit.
+``coverage`` was run by hand on a scratch copy of ``signoff/bilharm.toml``
+that takes the bank from its layout, with the bench's ``xwsense`` and
+``xwref`` set to zero, since the extraction holds that wiring already. The
+smallest reach is 11.7 % below air at ss_cold in range 1, where the larger
+step lifts code 0, and 25.6 % above full scale at ff_cold. The half step
+reads 0.465 to 0.478, against 0.50 on the schematic, because the half
+element's middle node carries two plates and the Metal4 between them.
 
 =========  =====  ===========  ============  ==========  ===========  ==========
 Corner     Range  Code 0 (fF)  Code 63 (fF)  Step (fF)   Reach (%)    Half step
 =========  =====  ===========  ============  ==========  ===========  ==========
-tt         0      0.16         119.8         1.899       59.7, 79.6   0.470
-tt         1      49.2         288.0         3.791       19.2, 30.0   0.466
-ss_cold    0      0.09         132.6         2.104       59.8, 105.3  0.470
-ss_cold    1      54.3         319.0         4.201       16.1, 49.4   0.466
-ss_hot     0      0.04         132.1         2.095       59.9, 104.1  0.468
-ss_hot     1      54.0         317.7         4.186       16.3, 48.5   0.464
-ff_cold    0      0.22         107.4         1.701       59.6, 54.7   0.470
-ff_cold    1      44.2         257.9         3.393       22.4, 11.2   0.465
+tt         0      -0.22        132.6         2.108       60.4, 105.2  0.478
+tt         1      55.8         312.2         4.071       15.2, 45.1   0.466
+ss_cold    0      -0.28        146.0         2.322       60.6, 132.0  0.478
+ss_cold    1      61.2         344.4         4.494       11.7, 65.2   0.467
+ss_hot     0      -0.32        145.4         2.312       60.7, 130.7  0.477
+ss_hot     1      60.9         342.9         4.476       12.0, 64.3   0.466
+ff_cold    0      -0.17        119.5         1.900       60.3, 79.1   0.477
+ff_cold    1      50.4         280.9         3.659       18.5, 25.6   0.465
 =========  =====  ===========  ============  ==========  ===========  ==========
 
 Reach is given below air, then above full scale, as shares of the span.
@@ -613,24 +683,35 @@ Trim bank in the front end
 the step bench at tt in range 0 read 58.1 mV where the bank's schematic gave
 102 mV and the first cut's bank 131 mV (``signoff sim signoff/bilharm.toml step
 --corner tt --at range=0``, bridge and mixer extracted in all three). The
-extraction puts about 78 fF from ref and 85 fF from floor to ground, the ref
+extraction put about 78 fF from ref and 85 fF from floor to ground, the ref
 bus and the replica's bus over the Metal5 vss grid, and about 44 fF more from
 each to the units' plates. Both arms grow alike, so the balance holds, but the
-arm nodes' larger capacitance divides the sensor's share of the drive. It
-stands in ``signoff/pending`` as ``bank_wiring``, for a redraw.
+arm nodes' larger capacitance divides the sensor's share of the drive. The
+bank was redrawn for it (``Trim bank layout``).
 
 **The extracted bank is too slow for every bench.** The same step run took
 20.5 minutes with the extracted bank (18.6 with KLU) against 7.2 with the
 schematic, and the search with the LO shifted took 14.5 minutes at ss_cold in
-range 1 against about 5.5 at tt with the first cut's bank. Every device of
-the 660 is a PSP transistor or a MIM of its own. The front end's
-configuration therefore simulates the bank's schematic with its identical
-units merged by m (``make lumped``, bilharm/lump.py), and carries the drawn
-bank's wiring as estimated loads on ref and sense, 147 and 154 fF, which bring
-the step bench to 58.5 mV. m on the bank's own unit instance did not work,
-because the kit's devices take m on their own lines only, so the merged units
-are written out inline. The bank's own rows run on its extraction in
-signoff/trim_bank.toml.
+range 1 against about 5.5 at tt with the first cut's bank. Every device of the
+660 is a PSP transistor or a MIM of its own. The front end's configuration
+therefore simulates the bank's schematic with its identical units merged by m
+(``make lumped``, bilharm/lump.py), and carries the drawn bank's wiring as
+estimated loads on ref and sense, sized so that the step bench at tt in range
+0 reads what it reads with the extracted bank. m on the bank's own unit
+instance did not work, because the kit's devices take m on their own lines
+only, so the merged units are written out inline. The bank's own rows run on
+its extraction in signoff/trim_bank.toml.
+
+**Loads for the redrawn bank.** With the bank drawn in double rows
+(``Trim bank layout``), the step bench at tt in range 0 reads 94.4 mV with
+the extracted bank and 94.2 mV with the lumped schematic and loads of 79 fF
+on ref and 77 fF on sense. The loads are the extracted bank's capacitance
+less the schematic's in ``bank`` at tt in range 0, 76.7 fF at code 0 on both
+pins and 80.0 fF on ref at code 32, taken near the step bench's code 24. The
+coverage and mismatch benches carry the same pair. A first run with the
+bank from its layout read 57.3 mV, because ``ip/bilharm.sp`` still added the
+old 147 and 154 fF on top of the extraction. A run with the bank from its
+layout must set both loads to zero.
 
 **Function lost at ss_cold once the drawn bank's wiring was counted.** With
 the bank's wiring loads the step bench read 58.5 mV at tt and 47.7 mV at

@@ -20,12 +20,13 @@ xcomp ifn ifp strobe comp vdd vss comparator
 xwdp dp vss cparasitic c=15f
 xwdn dn vss cparasitic c=15f
 * The front end's benches simulate the trim bank's schematic with its units
-* merged, so ref and sense carry the drawn bank's own wiring here. Its ref bus
-* and the replica's bus extract at about 78 and 85 fF to ground, and the
-* plates' fringe and the units' wiring add more: these loads make the step
-* bench at tt read what it reads with the extracted bank (about 58 mV).
-xwsense sense vss cparasitic c=154f
-xwref ref vss cparasitic c=147f
+* merged, so ref and sense carry the drawn bank's own wiring here. Its straps
+* and bus extract at about 37 fF to ground on ref and on floor, and the
+* plates' wiring raises every off unit's floor: these loads make the step
+* bench at tt read what it reads with the extracted bank (about 94 mV). They
+* count the wiring twice when the bank is taken from its layout.
+xwsense sense vss cparasitic c=77f
+xwref ref vss cparasitic c=79f
 xwoutp outp vss cparasitic c=5f
 xwoutn outn vss cparasitic c=5f
 xwlop lop vss cparasitic c=10f

@@ -106,7 +106,7 @@ and each passes DRC and LVS in CI.
 | Cell | Size | Configuration | Row | Limit | Worst, extracted |
 |---|---|---|---|---|---|
 | bridge | 109.0 x 182.7 um | signoff/bridge.toml | imbalance with equal sensor and reference, referred to sensor capacitance | at most 0.1 fF | 0.027 fF, ss_hot, range 0 |
-| trim_bank | 28,970 um2 | signoff/trim_bank.toml | DNL at the carries 15/16, 31/32 and 47/48, in steps | at most 0.05 | 0.047, ff_cold, range 0, carry 31 to 32 |
+| trim_bank | 23,348 um2 | signoff/trim_bank.toml | DNL at the carries 15/16, 31/32 and 47/48, in steps | at most 0.05 | 0.023, ff_cold, range 1, carry 31 to 32 |
 | mixer | 10.3 x 72.9 um | signoff/mixer.toml | difference between the two LO phases' rf-to-if resistance, wiring included | at most 2 ohm | 0.007 ohm, ss_hot |
 
 `make layout-png` draws doc/bridge_layout.png, doc/trim_bank_layout.png and
