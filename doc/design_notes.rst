@@ -845,3 +845,13 @@ DNL alone. Their size follows the bank's wiring, so they are to be drawn once
 the bank is redrawn with less of it: with 75 fF of wiring on each arm and
 dummies to match, the hand figure gives 1.37 fF in range 1 and 1.10 fF in
 range 0. Until then the row stands in ``signoff/pending``.
+
+**Dummy arms sized to the arm nodes.** The bridge's dummy loads now carry
+what sense and ref carry with the redrawn bank: 11.1 um (205 fF at wcs) to
+vss, and 8.25 um (114 fF) through a 5.8 um range switch, in the schematic and
+the layout alike. The mismatch bench then read 0.94 fF in range 0 and
+1.53 fF in range 1 at ss_cold over 30 samples, with the bridge extracted
+(``signoff sim signoff/bilharm.toml mismatch --corner ss_cold --at range=0,1
+--samples 30``), against 1.54 and 2.14 fF before the bank's redraw. The
+bridge's own row, the imbalance with equal sensor and reference, reads
+0.035 fF on its extraction (``signoff run signoff/bridge.toml``, SIGNOFF PASS).

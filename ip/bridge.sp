@@ -22,12 +22,15 @@ xdr ref vss vss rppd w=0.5u l=96u
 xdp dump vss vss rppd w=0.5u l=96u
 xdn dumn vss vss rppd w=0.5u l=96u
 
-* dummy loads, the reference at mid-code
-* about 110 fF in range 0, and 72 fF more on each in range 1
-xlp dump vss cap_cmim w=8.5u l=8.5u
-xln dumn vss cap_cmim w=8.5u l=8.5u
-xrp dump rp cap_cmim w=6.85u l=6.85u
-xrps rp range vss vss sg13_lv_nmos w=4u l=0.13u
-xrn dumn rn cap_cmim w=6.85u l=6.85u
-xrns rn range vss vss sg13_lv_nmos w=4u l=0.13u
+* dummy loads, the arm nodes at mid-scale
+* The dummy nodes must carry what sense and ref carry (sensor or bank, floor
+* and the bank's wiring), or the drive's skew and the dummy capacitors'
+* mismatch reach outn unbalanced: about 205 fF at wcs in range 0, and 114 fF
+* more on each in range 1.
+xlp dump vss cap_cmim w=11.1u l=11.1u
+xln dumn vss cap_cmim w=11.1u l=11.1u
+xrp dump rp cap_cmim w=8.25u l=8.25u
+xrps rp range vss vss sg13_lv_nmos w=5.8u l=0.13u           $ same time constant as the load
+xrn dumn rn cap_cmim w=8.25u l=8.25u
+xrns rn range vss vss sg13_lv_nmos w=5.8u l=0.13u           $ same time constant as the load
 .ends bridge

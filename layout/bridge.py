@@ -233,8 +233,8 @@ stack(side_x, coupling_y, "m4", "tm1", mirrored=True)
 resistor_top = ring_bottom - 4.0
 load_right = side_x - 2.5
 load_specs = [
-    ({"w": "8.5u", "l": "8.5u"}, 8.5, resistor_top - 12.0),
-    ({"w": "6.85u", "l": "6.85u"}, 6.85, resistor_top - 26.0),
+    ({"w": "11.1u", "l": "11.1u"}, 11.1, resistor_top - 14.0),
+    ({"w": "8.25u", "l": "8.25u"}, 8.25, resistor_top - 28.0),
 ]
 lowest_load = load_specs[-1][2] + load_specs[-1][1] / 2
 wire("m4", [(side_x, top_upper), (side_x, lowest_load)], mirrored=True)
@@ -265,7 +265,7 @@ both("m5", vss_x - 0.4, ring_bottom + 1.5, ring_left + 0.5, ring_bottom + 2.5)
 stack(vss_x, ring_bottom + 2.0, "m2", "m5", mirrored=True)
 
 # dummy loads on each outer arm node
-# 8.5 um (110 fF) to vss, and 6.85 um (72 fF) through the range switch
+# 11.1 um (205 fF at wcs) to vss, and 8.25 um (114 fF) through the range switch
 load_bottoms = []
 for params, size, bottom in load_specs:
     left = load_right - size
@@ -284,15 +284,16 @@ stack(vss_x, bottom + 1.5, "m2", "m5", mirrored=True)
 (left, bottom, size) = load_bottoms[1]
 switch_x = left + size / 2 - 0.4
 switch_y = bottom - 9.0
-device("nmos", {"w": "4u", "l": "0.13u", "ng": "1"}, switch_x, switch_y, mirrored=True)
+SWITCH_W = 5.8
+device("nmos", {"w": f"{SWITCH_W}u", "l": "0.13u", "ng": "1"}, switch_x, switch_y, mirrored=True)
 drain_x = switch_x + 0.66
 source_x = switch_x + 0.15
 both("m5", drain_x - 0.4, bottom - 2.0, drain_x + 0.4, bottom)
 stack(drain_x, bottom - 1.6, "m1", "m5", mirrored=True)
-both("m1", drain_x - 0.08, switch_y + 4.0, drain_x + 0.08, bottom - 1.6)
-both("m1", source_x - 0.08, switch_y + 4.0, source_x + 0.08, switch_y + 4.6)
-both("m1", vss_x - 0.3, switch_y + 4.3, source_x + 0.08, switch_y + 4.6)
-stack(vss_x, switch_y + 4.45, "m1", "m2", mirrored=True)
+both("m1", drain_x - 0.08, switch_y + SWITCH_W, drain_x + 0.08, bottom - 1.6)
+both("m1", source_x - 0.08, switch_y + SWITCH_W, source_x + 0.08, switch_y + SWITCH_W + 0.6)
+both("m1", vss_x - 0.3, switch_y + SWITCH_W + 0.3, source_x + 0.08, switch_y + SWITCH_W + 0.6)
+stack(vss_x, switch_y + SWITCH_W + 0.45, "m1", "m2", mirrored=True)
 
 # range gate contact below the switch, range across on Metal2
 gate_x = switch_x + 0.405
