@@ -768,7 +768,12 @@ within 1.8 %. The same run read the strobe 12.5 deg from the capacitive peak
 at ff_cold in range 1 with the LO shifted, against 9.5 deg before the IF
 amplifier's zero and feedback changed. Both stand in ``signoff/pending``: the
 fix is a bank with less wiring on ref and floor, and the decision path's
-offset cancellation and strobe timing.
+offset cancellation and strobe timing. The residual turned out to be the
+simulator's (see "A wrong decision that was the simulator's") and the strobe
+the beat's registration (see "Strobe 12.5 deg late with the LO shifted").
+With both mended and the bank redrawn, the whole run of commit 18b770e met the
+residual at 3.07 % at its worst (ff_cold, range 0), 2.40 % with the LO
+shifted, and the strobe within 3.8 deg at every corner.
 
 **Mismatch over 2 fF in range 1.** The mismatch bench's fixed code still
 balanced the first cut's bank, so with the redrawn bank it read 46 fF from

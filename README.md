@@ -22,61 +22,57 @@ supply ripple reach both outputs alike and leave as common mode.
 
 ## Results
 
-The figures below come from one `.ci/run` (`make test`) on commit 285f0c6 in a
+The figures below come from one `.ci/run` (`make test`) on commit 18b770e in a
 clean clone, on 2026-12-20, at the four corners of the specification: tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
 (1.32 V, -20 C), in both ranges. The bridge and the mixer are simulated from
 their extracted layouts. The trim bank is drawn, but the front end's benches
 simulate its schematic with its identical units merged and with the drawn
-bank's wiring as estimated loads on ref and sense, because its extraction
-would take the CI past its two hours (doc/design_notes.rst). The other cells
-are schematics. Noise figures are estimates from .noise.
+bank's wiring as estimated loads on ref and sense (79 and 77 fF), because its
+extraction would take the CI past its two hours (doc/design_notes.rst). The
+other cells are schematics. Noise figures are estimates from .noise.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion gain, bridge to IF, fundamental | at least 12 dB | 17.34 dB | ss_hot, 2 GHz, range 0 | extracted bridge and mixer | met |
-| Third to fundamental ratio | -13 to -9 dB | -9.15 dB | ss_hot, 0.1 GHz, range 1 | extracted bridge and mixer | met |
-| Fifth to fundamental ratio (stretch, tt) | -19 to -14 dB | -15.07 dB | tt, 2 GHz | extracted bridge and mixer | met |
-| Residual after the search | at most 4 % | 6.40 % | ss_cold, range 0 | schematic and extraction | missed, pending |
-| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 2.48 fF (2.14 fF with the bench centred on the new bank) | ss_cold, range 1 | schematic and extraction | missed, pending |
-| Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.65 nV/rtHz | ss_hot, range 0 | schematic and extraction | met |
-| Power, 1 GHz drive | at most 14 mW | 9.89 mW | tt, range 1 | schematic and extraction | met |
-| IF change for a sensor step, tt | at least 50 mV | 72.3 mV | tt, range 0 | schematic and extraction | met |
-| IF change for a sensor step | at least 50 mV | 60.2 mV | ss_cold, range 0 | schematic and extraction | met |
-| Differential phase margin | at least 60 deg | 67.5 deg | ff_cold (62.0 at crossed ss_bcs) | schematic | met |
-| Common-mode phase margin | at least 45 deg | 57.5 deg | ff_cold | schematic | met |
+| Conversion gain, bridge to IF, fundamental | at least 12 dB | 17.33 dB | ss_hot, 2 GHz, range 0 | extracted bridge and mixer | met |
+| Third to fundamental ratio | -13 to -9 dB | -9.13 dB | ss_hot, 0.1 GHz, range 1 | extracted bridge and mixer | met |
+| Fifth to fundamental ratio (stretch, tt) | -19 to -14 dB | -14.97 dB | tt, 2 GHz | extracted bridge and mixer | met |
+| Residual after the search | at most 4 % | 3.07 % | ff_cold, range 0 | schematic and extraction | met |
+| Residual with the LO half a drive cycle later | at most 4 % | 2.40 % | ss_hot, range 0 | schematic and extraction | met |
+| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 1.53 fF | ss_cold, range 1 | schematic and extraction | met |
+| Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.62 nV/rtHz | ss_hot, range 0 | schematic and extraction | met |
+| Power, 1 GHz drive | at most 14 mW | 9.90 mW | tt, range 1 | schematic and extraction | met |
+| IF change for a sensor step, tt | at least 50 mV | 94.0 mV | tt, range 0 | schematic and extraction | met |
+| IF change for a sensor step | at least 50 mV | 78.9 mV | ss_cold, range 0 | schematic and extraction | met |
+| Differential phase margin | at least 60 deg | 67.5 deg | ff_cold (61.9 at crossed ss_bcs) | schematic | met |
+| Common-mode phase margin | at least 45 deg | 57.6 deg | ff_cold | schematic | met |
 | Bias after supply ramps | 0.9 to 1.1 | 1.000 | every corner | schematic | met |
 | Output common mode after ramps | 0.9 to 1.1 of vdd/2 | 0.978 to 1.020 | ss_cold, ff_cold | schematic | met |
 | Unknown logic outputs after reset | 0 | 0 | Icarus | RTL | met |
-| Reach below air | at least 10 % of the span | 18.3 % | ss_cold, range 1 | schematic bank | met |
-| Reach above full scale | at least 10 % of the span | 19.9 % | ff_cold, range 1 | schematic bank | met |
+| Reach below air | at least 10 % of the span | 12.1 % | ss_cold, range 1 | schematic bank | met |
+| Reach above full scale | at least 10 % of the span | 24.9 % | ff_cold, range 1 | schematic bank | met |
 | Half step, share of a step | 0.45 to 0.55 | 0.497 | ss_hot, range 1 | schematic bank | met |
-| Bank DNL at the major carries (drawn bank) | at most 0.05 step | 0.047 | ff_cold, range 0 | extracted bank | met |
-| Strobe from the capacitive peak | at most 10 deg | 3.5 deg, 12.5 deg with the LO shifted | ff_cold, range 1 | schematic and extraction | missed shifted, pending |
-| Code shift for 1 uS of sensor loss | at most 1 | 1 | ff_cold, range 1 | schematic and extraction | met |
-| Stray IF tone, LO running at 0.1 GHz | at most 1 mV | 0.032 mV | ff_cold, range 1 | schematic and extraction | met |
-| Comparator input at balance | at most 0.1 fF | 0.79 fF | ss_cold, range 1 | schematic and extraction | missed, pending |
-| Decision noise, rms (estimate) | at most 0.05 and 0.13 fF | 1.47 and 1.95 fF | ff_cold | schematic and extraction | missed, pending |
-| Decision offset, 3 sigma of 30 samples | at most 0.15 and 0.4 fF | 97 and 126 fF | ss_cold | schematic and extraction | missed, pending |
+| Bank DNL at the major carries (drawn bank) | at most 0.05 step | 0.023 | ff_cold, range 1 | extracted bank | met |
+| Strobe from the capacitive peak | at most 10 deg | 3.8 deg, 3.8 deg with the LO shifted | ss_hot, range 0 | schematic and extraction | met |
+| Code shift for 1 uS of sensor loss | at most 1 | 1 | ff_cold, range 0 | schematic and extraction | met |
+| Stray IF tone, LO running at 0.1 GHz | at most 1 mV | 0.035 mV | ff_cold, range 1 | schematic and extraction | met |
+| Comparator input at balance | at most 0.1 fF | 0.82 fF (0.88 fF with the LO shifted) | ff_cold, range 1 | schematic and extraction | missed, pending |
+| Decision noise, rms (estimate) | at most 0.05 and 0.13 fF | 1.09 and 1.57 fF | ff_cold | schematic and extraction | missed, pending |
+| Decision offset, 3 sigma of 30 samples | at most 0.15 and 0.4 fF | 75 and 101 fF | ss_cold | schematic and extraction | missed, pending |
 | Model against transistors, Debye fit, logic bench, flow | | | | | not built, pending |
 
 "Schematic and extraction" means the bridge and the mixer extracted and the
 other cells schematic, with the trim bank merged as described above. The
-residual and mismatch rows were met before the drawn bank's wiring was
-counted (2.84 % and 1.26 fF); signoff/pending gives the cause of each miss.
-The whole run took 44.5 minutes on 8 cores and ended SIGNOFF FAIL: the
-residual, shifted residual, shifted strobe and mismatch rows missed and were
-not yet listed, the stray tone's figure was refused for its unit, and the IF
-amplifier's planted fault no longer applied after R_f changed. The commit
-after it lists those rows in signoff/pending with their causes, declares the
-stray tone as printed in mV and renews the patch, which a test now applies to
-the tree. The whole CI was not run again on that commit.
+whole run took 53 minutes on 8 cores (372 CPU minutes) and ended SIGNOFF
+OPEN: every row that missed stands in signoff/pending with its reason, the
+drawn cells and the crossed corners each ended SIGNOFF PASS, and the three
+planted faults of the front end and the bridge's layout fault were caught.
 
 The rows on the reach, the half step, the strobe, the conductance shift, the
 comparator's zero, the decision's noise and offset, and the stray tone are the
 design's own, from the design review (doc/design_review.rst). The decision
 path does not yet close its residual budget on a chip with noise and
-mismatch: doc/decision_path.rst gives the budget, and the two plans that were
+mismatch: doc/decision_path.rst gives the budget, and the three plans that were
 reviewed and not built. signoff/pending lists every row and part still open,
 with its reason.
 
@@ -85,7 +81,7 @@ with its reason.
 | Cell | Ports | What it does |
 |---|---|---|
 | drive_buffer | clk dp dn vdd vss | Five-stage tapered inverter chains with cross-coupled pairs that align dp and dn |
-| bridge | dp dn sense ref outp outn range vdd vss | Four 200 fF arms and four 200 fF couplings, 50 kohm discharge on each arm node, and dummy loads with range switches |
+| bridge | dp dn sense ref outp outn range vdd vss | Four 200 fF arms and four 200 fF couplings, 50 kohm discharge on each arm node, and dummy loads sized to the arm nodes, with range switches |
 | trim_bank | ref floor t0 t1 t2 t3 t4 t5 round range vdd vss | Binary bank of 2.54 fF unit cells on 0.6 um bottom-plate switches, a second set and 26 fixed units for range 1, half-step elements for round, and on floor a replica of every element with its switch off |
 | mixer | rfp rfn lop lon ifp ifn vss | 0.8 kohm input resistors ahead of a 16 um NMOS quad, whose IF side is the amplifier's summing nodes |
 | lo_buffer | clk lop lon vdd vss | The drive buffer's topology, sized for the quad's gates |
@@ -105,7 +101,7 @@ and each passes DRC and LVS in CI.
 
 | Cell | Size | Configuration | Row | Limit | Worst, extracted |
 |---|---|---|---|---|---|
-| bridge | 109.0 x 182.7 um | signoff/bridge.toml | imbalance with equal sensor and reference, referred to sensor capacitance | at most 0.1 fF | 0.027 fF, ss_hot, range 0 |
+| bridge | 109.0 x 182.7 um | signoff/bridge.toml | imbalance with equal sensor and reference, referred to sensor capacitance | at most 0.1 fF | 0.035 fF, ss_hot, range 0 |
 | trim_bank | 23,348 um2 | signoff/trim_bank.toml | DNL at the carries 15/16, 31/32 and 47/48, in steps | at most 0.05 | 0.023, ff_cold, range 1, carry 31 to 32 |
 | mixer | 10.3 x 72.9 um | signoff/mixer.toml | difference between the two LO phases' rf-to-if resistance, wiring included | at most 2 ohm | 0.007 ohm, ss_hot |
 
