@@ -1,5 +1,6 @@
 BILHARM coverage: balance points of codes 0 and 63, with and without the half step
 .include parts/sensor.sp
+.include ../ip/bilharm.sp
 .param range=0
 
 vdd vdd 0 {vdd}
@@ -27,8 +28,7 @@ rdn dns dn 60
 * bridge and bank, sensed by a plain capacitor swept by alter
 xbridge dp dn sense ref outp outn rng vdd 0 bridge
 xbank ref sense t0 t1 t2 t3 t4 t5 round rng vdd 0 trim_bank
-xwsense sense 0 cparasitic c=77f
-xwref ref 0 cparasitic c=79f
+xwbank sense ref 0 bank_wiring
 csensor sense 0 10f
 
 * next stage: mixer held in the lop phase, IF amplifier, the ADC and the comparator

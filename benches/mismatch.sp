@@ -1,5 +1,6 @@
 BILHARM mismatch: untrimmed bridge imbalance referred to sensor capacitance
 .include parts/sensor.sp
+.include ../ip/bilharm.sp
 .include parts/stimulus.sp
 .param range=0
 .param fdrive=1e9
@@ -12,7 +13,7 @@ vddd vddd 0 {vdd}
 
 * drive clock and a code that balances the mid-scale sensor at ss_cold
 xdrvclk drv_clk vddd 0 clock_source period={1/fdrive}
-xcode t0 t1 t2 t3 t4 t5 round rng vddd 0 code_source code={range > 0.5 ? 24 : 27} rounding=1 sensor_range={range}
+xcode t0 t1 t2 t3 t4 t5 round rng vddd 0 code_source code={range > 0.5 ? 21 : 23} rounding=1 sensor_range={range}
 
 * mid-scale sensor, 55 fF (range 0) or 160 fF (range 1), and a known step
 .param sensor_c0={range > 0.5 ? 77.97f : 29.37f}
@@ -29,8 +30,7 @@ xbridge dp dn sense ref outp outn rng vdd 0 bridge
 xbank ref sense t0 t1 t2 t3 t4 t5 round rng vdd 0 trim_bank
 xwdp dp 0 cparasitic c=15f
 xwdn dn 0 cparasitic c=15f
-xwsense sense 0 cparasitic c=77f
-xwref ref 0 cparasitic c=79f
+xwbank sense ref 0 bank_wiring
 
 * load: mixer held in the lop phase, IF amplifier, the ADC and the comparator
 vlop lop_in 0 {vdd}

@@ -884,9 +884,9 @@ samples the inverted LO on the falling clock edge as well, which continues the
 beat at twice the rate, and times everything half a cycle earlier when the
 beat had already begun at the falling edge. The registration error now spans
 9 deg of the beat in place of 18 deg. The first cut's strobe, timed this way,
-reads 2.7 to 3.5 deg from the capacitive peak at the corners run so far, at
-both LO start phases of the benches (``search`` and ``search_shifted``, see
-doc/design_notes.rst). Over an arbitrary LO start phase the error moves within
+read at most 3.8 deg from the capacitive peak at every corner and range, at
+both LO start phases of the benches (``search`` and ``search_shifted`` in the
+whole run of commit 18b770e). Over an arbitrary LO start phase the error moves within
 the 9 deg span, so with the window delay centred on that span the window
 phase stays within about 4.5 deg plus the corners' spread of about 3.5 deg,
 8 deg in all. The budget keeps the 10 deg of the phase row.

@@ -742,10 +742,11 @@ the extracted bank and 94.2 mV with the lumped schematic and loads of 79 fF
 on ref and 77 fF on sense. The loads are the extracted bank's capacitance
 less the schematic's in ``bank`` at tt in range 0, 76.7 fF at code 0 on both
 pins and 80.0 fF on ref at code 32, taken near the step bench's code 24. The
-coverage and mismatch benches carry the same pair. A first run with the
+pair is the cell ``bank_wiring`` in ip/bilharm.sp, which the coverage and
+mismatch benches place as the top cell does. A first run with the
 bank from its layout read 57.3 mV, because ``ip/bilharm.sp`` still added the
 old 147 and 154 fF on top of the extraction. A run with the bank from its
-layout must set both loads to zero.
+layout must leave ``bank_wiring`` out.
 
 **Function lost at ss_cold once the drawn bank's wiring was counted.** With
 the bank's wiring loads the step bench read 58.5 mV at tt and 47.7 mV at
@@ -781,7 +782,7 @@ balance in range 1 and 2.48 fF of sigma. Codes 27 and 24, which balance the
 mid-scale sensor at ss_cold, gave 1.54 fF in range 0 and 2.14 fF in range 1
 with the bank's units merged, and 2.07 fF in range 1 with every unit its own
 instance (``signoff sim ... mismatch --corner ss_cold --samples 30``). The
-first cut read 1.26 fF. On the schematic these codes still leave the
+first cut read 1.26 fF. On the schematic these codes still left the
 mid-scale sensor 1.5 fF (range 0) and 4.2 fF (range 1) below balance, which
 moves the samples' mean and not their sigma.
 
@@ -860,3 +861,7 @@ the layout alike. The mismatch bench then read 0.94 fF in range 0 and
 --samples 30``), against 1.54 and 2.14 fF before the bank's redraw. The
 bridge's own row, the imbalance with equal sensor and reference, reads
 0.035 fF on its extraction (``signoff run signoff/bridge.toml``, SIGNOFF PASS).
+With the bank's new wiring loads the bench's codes left the samples' mean
+8 fF (range 0) and 12 fF (range 1) below balance, so the codes went to 23 and
+21. The samples then sit within 4 fF of balance, and the sigma reads 0.93 and
+1.56 fF (the same command after that change).

@@ -19,14 +19,7 @@ xcomp ifn ifp strobe comp vdd vss comparator
 * estimated wire loads
 xwdp dp vss cparasitic c=15f
 xwdn dn vss cparasitic c=15f
-* The front end's benches simulate the trim bank's schematic with its units
-* merged, so ref and sense carry the drawn bank's own wiring here. Its straps
-* and bus extract at about 37 fF to ground on ref and on floor, and the
-* plates' wiring raises every off unit's floor: these loads make the step
-* bench at tt read what it reads with the extracted bank (about 94 mV). They
-* count the wiring twice when the bank is taken from its layout.
-xwsense sense vss cparasitic c=77f
-xwref ref vss cparasitic c=79f
+xwbank sense ref vss bank_wiring
 xwoutp outp vss cparasitic c=5f
 xwoutn outn vss cparasitic c=5f
 xwlop lop vss cparasitic c=10f
@@ -36,3 +29,14 @@ xwmixn mixn vss cparasitic c=5f
 xwifp ifp vss cparasitic c=10f
 xwifn ifn vss cparasitic c=10f
 .ends bilharm
+
+* The drawn trim bank's wiring on the arm nodes, for every bench that takes the
+* bank's schematic with its units merged. Its straps and bus extract at about
+* 37 fF to ground on ref and on floor, and the plates' wiring raises every off
+* unit's floor: these loads make the step bench at tt read what it reads with
+* the extracted bank (about 94 mV). They count the wiring twice when the bank is
+* taken from its layout.
+.subckt bank_wiring sense ref vss
+xwsense sense vss cparasitic c=77f
+xwref ref vss cparasitic c=79f
+.ends bank_wiring

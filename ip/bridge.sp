@@ -16,7 +16,8 @@ xcp dump outn cap_cmim w=11.5u l=11.5u
 xcn dumn outn cap_cmim w=11.5u l=11.5u
 
 * discharge, 50 kohm to vss
-* With about 0.4 pF on each arm node this corner is near 8 MHz.
+* With 0.6 to 0.7 pF on each arm node this corner is near 5 MHz, far below
+* the lowest drive of 0.1 GHz.
 xds sense vss vss rppd w=0.5u l=96u
 xdr ref vss vss rppd w=0.5u l=96u
 xdp dump vss vss rppd w=0.5u l=96u

@@ -2,9 +2,8 @@
 .subckt comparator inp inn clk out vdd vss
 
 * input low-pass
-* Its lag at 5 MHz, 31 deg, is part of the strobe timing. The beat is found on
-* the 10 ns drive clock, so LO phases half a cycle apart strobe 9 deg apart, and
-* this lag centres nine half cycles between them.
+* Its lag at 5 MHz, 31 deg, is part of the strobe timing: with it, nine half
+* cycles after the registered beat put the strobe within 4 deg of the peak.
 xrp inp inp_f vss rppd w=0.5u l=46u b=0                     $ 23.6 kohm at tt
 xrn inn inn_f vss rppd w=0.5u l=46u b=0                     $ 23.6 kohm at tt
 xcp inp_f vss cap_cmim w=23u l=23u                          $ 0.8 pF, 8.4 MHz corner
