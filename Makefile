@@ -7,13 +7,19 @@ CONFIG := signoff/bilharm.toml
 CONFIGS := signoff/bridge.toml signoff/mixer.toml signoff/trim_bank.toml signoff/crossed.toml $(CONFIG)
 
 RTL := rtl/balance_search.sv rtl/balance_search_cosim.sv
+# The logic instantiates the kit's clock gate. Icarus takes its model from the
+# kit's cell library and prints a line for each of the kit's specify paths that
+# it cannot model, which are left out of the build's output.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_CELLS := -l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v
+ICARUS := iverilog -g2012 -Wall
 LAYOUT_CELLS := bridge trim_bank mixer
 KLAYOUT ?= klayout
 
 JOBS ?= $(shell nproc)
 CROSSED := sf_cold fs_cold ff_hot_low ss_cold_high ss_bcs ff_wcs
 
-.PHONY: all rtl layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch clean
+.PHONY: all rtl sar-tb sar-flow layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch clean
 
 all: rtl
 
@@ -21,7 +27,18 @@ rtl: build/rtl/balance_search.vvp
 
 build/rtl/balance_search.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $(RTL)
+	$(ICARUS) -o $@ $(RTL) $(KIT_CELLS) 2> build/rtl/balance_search.log || { cat build/rtl/balance_search.log; exit 1; }
+	grep -v "^$(KIT_VERILOG)/" build/rtl/balance_search.log || true
+
+# the self-checking bench around the model, and the stock flow with its timing
+sar-tb: rtl/balance_search.sv model/bilharm_model.sv tests/rtl/sar_tb.sv
+	mkdir -p build/rtl
+	$(ICARUS) -o build/rtl/sar_tb.vvp $^ $(KIT_CELLS) 2> build/rtl/sar_tb.log || { cat build/rtl/sar_tb.log; exit 1; }
+	grep -v "^$(KIT_VERILOG)/" build/rtl/sar_tb.log || true
+	vvp -n build/rtl/sar_tb.vvp
+
+sar-flow:
+	NUM_CORES=2 flow/sar_flow.sh
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 

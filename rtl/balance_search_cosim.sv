@@ -8,7 +8,13 @@ module balance_search_cosim (
     output logic [9:0] out
 );
 
+    // The synthesised strobe leaves the block this long after the clock edge at
+    // the slow corner (strobe_latency_slow_ns of flow/sar_flow.sh), on top of
+    // the 100 ps that the search deck gives every output of the cosimulation.
+    parameter real STROBE_LATENCY_NS = 1.27;
+
     logic [4:0] strobe_delay;
+    logic       strobe;
     integer     delay_arg;
 
     initial begin
@@ -26,9 +32,11 @@ module balance_search_cosim (
         .strobe_delay(strobe_delay),
         .t(out[5:0]),
         .round(out[6]),
-        .strobe(out[7]),
+        .strobe(strobe),
         .done(out[8]),
         .at_limit(out[9])
     );
+
+    assign #(STROBE_LATENCY_NS) out[7] = strobe;
 
 endmodule

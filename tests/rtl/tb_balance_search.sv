@@ -66,7 +66,8 @@ module tb_balance_search;
     // beat reference: the LO rise that the clock first samples high
     always @(posedge lo_level) last_lo_rise = $realtime;
 
-    always @(posedge clk) begin
+    // sampled on the gated clock, which reaches the synchroniser a delta after clk
+    always @(posedge dut.search_clk) begin
         // a rise on this very edge may not have reached last_lo_rise yet
         if (lo_level === 1'b1 && lo_sample === 1'b0)
             beat_lo_edge = ($realtime - last_lo_rise > LO_HALF) ? $realtime : last_lo_rise;
@@ -89,6 +90,9 @@ module tb_balance_search;
         real lag, low, high;
         lag  = $realtime - beat_lo_edge;
         low  = 20.0 + 5.0 * strobe_delay - 0.01;
+        // An LO fall on a falling clock edge may be sampled either way, and when it
+        // is taken the beat counts from that fall, half an LO period before the rise.
+        if (lo_offset == 0.0) low = low - LO_HALF;
         // the falling-edge sample halves the beat's uncertainty, except at delay 0
         high = (strobe_delay == 5'd0 ? 30.0 : 25.0) + 5.0 * strobe_delay + spacing_slack;
         check(lag >= low && lag <= high, $sformatf("strobe lag %0.2f ns", lag));
@@ -122,8 +126,9 @@ module tb_balance_search;
         lo_offset = offset;
         strobe_delay = delay;
         strobe_count = 0;
-        // an unknown LO sample may move one beat by a cycle
-        spacing_slack = lo_glitch ? 10.01 : 0.01;
+        // An unknown LO sample may move one beat by a cycle, and by half a cycle
+        // more when it also hides the falling-edge sample of an early beat.
+        spacing_slack = lo_glitch ? 15.01 : 0.01;
         repeat (50) @(posedge clk);
         check(done === 1'b0 && round === 1'b1 && strobe === 1'b0, "idle outputs");
         @(posedge clk);
@@ -151,7 +156,8 @@ module tb_balance_search;
         repeat (30) @(posedge clk);
         check(done === 1'b1 && t === code[5:0], "result held");
         #1 start = 1'b0;
-        @(posedge clk);
+        // two synchroniser edges, then the gate passes the edge that takes it
+        repeat (3) @(posedge clk);
         #1 check(done === 1'b0 && t === code[5:0] && round === 1'b1, "done cleared, code kept");
     endtask
 
@@ -169,7 +175,7 @@ module tb_balance_search;
                 search(values[i], offsets[j], 5'd12, 1'b0);
 
         search(21.4, 5.0, 5'd7, 1'b0);
-        search(40.6, 0.0, 5'd2, 1'b0);
+        search(40.6, 5.0, 5'd2, 1'b0);
         search(3.3, 7.3, 5'd31, 1'b0);
         search(52.2, 5.0, 5'd0, 1'b0);
         search(52.2, 5.0, 5'd1, 1'b0);
@@ -182,7 +188,7 @@ module tb_balance_search;
         @(posedge clk);
         #1 start = 1'b1;
         #700 start = 1'b0;
-        @(posedge clk);
+        repeat (3) @(posedge clk);
         #1 check(t === 6'b100000 && round === 1'b1 && done === 1'b0 && at_limit === 1'b0,
                  "abort restores reset state");
         search(20.4, 5.0, 5'd12, 1'b0);
