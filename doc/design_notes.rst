@@ -865,3 +865,45 @@ With the bank's new wiring loads the bench's codes left the samples' mean
 8 fF (range 0) and 12 fF (range 1) below balance, so the codes went to 23 and
 21. The samples then sit within 4 fF of balance, and the sigma reads 0.93 and
 1.56 fF (the same command after that change).
+
+Search logic
+------------
+
+**The LO on a clock edge after the clock gate.** With the registers on the
+gated clock, Icarus samples an LO edge that falls on a clock edge a delta
+later, so the sample takes the new level. ``tb_balance_search`` then read the
+strobe 75.24 ns after the LO rise at an LO offset of 0 against at least 80 ns.
+At that offset an LO fall meets a falling clock edge at every beat, and the
+falling-edge sample may take it either way. The logic was right and the
+bench's bounds assumed one side, so the bench now accepts either, and its own
+LO sample runs on the gated clock like the logic's. A one-cycle unknown LO
+there moved one beat by 15 ns instead of 10, and the bench's slack for that
+case is 15 ns.
+
+**The beat is not the LO rise.** The old bench measured the strobe from the
+LO rise that was first sampled high. At an LO offset of 3.3 ns, with the
+RTL from before the synchronisers too, the strobe came 45.27 ns after that
+rise with ``strobe_delay`` = 6, against 50 to 55 ns (and 4.73 ns early at 8
+and 9 as well). The LO slips 0.48 ns against the clock each cycle, so a rise
+0.27 ns ahead of a clock edge marks a beat 5.7 ns earlier, which the
+falling-edge sample had seen. ``sar_tb`` therefore measures from the beat
+(21 times the rise's lead before the edge) and holds every offset to one
+5 ns window.
+
+**A pin against the supply.** The first flow run routed the block with one
+Metal3 spacing violation between the clk pin on the left edge and VDD, which
+took the detailed router 302 s over 19 iterations before it cleared. Pins on
+the left and right edges are now excluded, and the router finishes in 104 s
+with no violation (``make sar-flow``).
+
+**Both strobe launches.** The first latency figure took the latest path to a
+rising strobe, which was the falling-edge copy's (1.27 ns at the slow corner).
+The window register's path for even delays is 1.47 ns, and the paths from the
+registers behind the output mux's select reach 1.76 ns but start no strobe.
+``flow/sar_sta.tcl`` now times the two launches by name and reports the
+later one.
+
+**Model run time.** ``sar_tb`` with both models on the drive clock for the
+whole run took 7 minutes in Icarus. Each model now takes the clock only
+while the bench needs it, and the bench takes 2 minutes with the same result
+(956 checks, no failure).

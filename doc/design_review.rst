@@ -255,9 +255,14 @@ single-corner runs confirmed each case below.
        synchroniser, and the synthesised strobe's latency is not in the
        search bench.
      - major
-     - Not fixed yet. It belongs with the logic's flow and self-checking
-       bench, and stands in ``signoff/pending`` as ``search_logic_sync``.
-     - Not run yet.
+     - Two-flop synchronisers on start and reset (asynchronous assertion,
+       release on the second edge), and the kit's clock gate under an enable
+       built from the synchronised start and the state. The flow's strobe
+       latency at the slow corner (1.47 ns) delays the cosimulated strobe
+       (doc/logic.rst).
+     - ``sar_tb`` with start on a clock edge, an abort, a reset mid-search and
+       the gated clock at 1 and 2 GHz; ``sar_flow`` prints the latency at both
+       corners; ``search`` at tt in range 0 with the latency.
    * - DR26
      - The 0.3 um switches make the reference lossy above 1 GHz (loss tangent
        0.10 at 2 GHz at code 63, ss_cold).

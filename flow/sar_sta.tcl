@@ -17,21 +17,31 @@ check_setup -verbose
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout}
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout}
 
-# Latency from the clock port to a rising strobe, over every launch (the
-# posedge window for even delays, its falling-edge copy for odd ones).
-with_output_to_variable strobe_paths {
-    report_checks -rise_to [get_ports strobe] -path_delay max \
-        -group_path_count 20 -endpoint_path_count 20 -unique_paths_to_endpoint -digits 4
+# Latency from the clock port to a rising strobe, from the window register
+# (even delays) and from its falling-edge copy (odd delays). Paths from the
+# registers behind the output mux's select only move it while both inputs are
+# low, so they start no strobe.
+proc strobe_latency {launch} {
+    set cells [get_cells $launch]
+    if {![llength $cells]} { error "no register $launch" }
+    # the body runs in with_output_to_variable's own frame, so it is passed whole
+    with_output_to_variable text [list report_checks -rise_to [get_ports strobe] -from $cells \
+                                      -path_delay max -digits 4]
+    puts $text
+    if {![regexp {(-?[0-9.]+)\s+clock clk'? \((?:rise|fall) edge\)} $text -> edge]} {
+        error "no clock edge on the path from $launch to strobe"
+    }
+    if {![regexp {(-?[0-9.]+)\s+data arrival time} $text -> arrival]} {
+        error "no arrival on the path from $launch to strobe"
+    }
+    return [expr {$arrival - $edge}]
 }
-puts $strobe_paths
-set latency ""
-foreach block [regexp -all -inline {Startpoint:.*?data arrival time} $strobe_paths] {
-    if {![regexp {(-?[0-9.]+)\s+clock clk'? \((?:rise|fall) edge\)} $block -> edge]} continue
-    if {![regexp {(-?[0-9.]+)\s+data arrival time} $block -> arrival]} continue
-    set path_latency [expr {$arrival - $edge}]
-    if {$latency eq "" || $path_latency > $latency} { set latency $path_latency }
-}
-if {$latency eq ""} { error "no path to a rising strobe" }
+
+set even [strobe_latency strobe_pos*]
+set odd [strobe_latency strobe_neg*]
+puts [format "strobe_latency_even_%s_ns = %.4f" $corner $even]
+puts [format "strobe_latency_odd_%s_ns = %.4f" $corner $odd]
+set latency [expr {max($even, $odd)}]
 
 puts [format "%s_setup_slack_ns = %.4f" $corner [worst_slack -max]]
 puts [format "%s_hold_slack_ns = %.4f" $corner [worst_slack -min]]

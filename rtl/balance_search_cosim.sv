@@ -8,10 +8,11 @@ module balance_search_cosim (
     output logic [9:0] out
 );
 
-    // The synthesised strobe leaves the block this long after the clock edge at
-    // the slow corner (strobe_latency_slow_ns of flow/sar_flow.sh), on top of
-    // the 100 ps that the search deck gives every output of the cosimulation.
-    parameter real STROBE_LATENCY_NS = 1.27;
+    // The synthesised strobe leaves the block this long after its clock edge at
+    // the slow corner (strobe_latency_slow_ns of flow/sar_flow.sh, the later of
+    // the even and odd launches), on top of the 100 ps that the search deck
+    // gives every output of the cosimulation.
+    parameter real STROBE_LATENCY_NS = 1.47;
 
     logic [4:0] strobe_delay;
     logic       strobe;

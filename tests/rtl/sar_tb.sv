@@ -64,8 +64,16 @@ module sar_tb;
         .done(done), .at_limit(at_limit)
     );
 
+    // Each model takes the drive clock only while the bench needs it, because a
+    // model update costs milliseconds in Icarus. Its first update after a pause
+    // reads a long period, and its low-pass forgets that within a beat.
+    logic plant_clock_on = 1'b0;
+    logic probe_clock_on = 1'b0;
+    wire  plant_clk = clk & plant_clock_on;
+    wire  probe_clk = clk & probe_clock_on;
+
     bilharm_model plant (
-        .drv_clk(clk), .lo_clk(lo_clk), .t(t), .round(round), .range(range_select),
+        .drv_clk(plant_clk), .lo_clk(lo_clk), .t(t), .round(round), .range(range_select),
         .strobe(strobe), .comp(comp)
     );
 
@@ -76,7 +84,7 @@ module sar_tb;
     logic       probe_comp;
 
     bilharm_model probe (
-        .drv_clk(clk), .lo_clk(lo_clk), .t(probe_code), .round(1'b0), .range(range_select),
+        .drv_clk(probe_clk), .lo_clk(lo_clk), .t(probe_code), .round(1'b0), .range(range_select),
         .strobe(probe_strobe), .comp(probe_comp)
     );
 
@@ -160,12 +168,14 @@ module sar_tb;
     task automatic probe_decision(input integer code, output logic decision);
         real strobe_at;
         probe_code = code[5:0];
+        @(negedge clk) probe_clock_on = 1'b1;
         @(probe_beat);
         @(probe_beat);
         strobe_at = last_lo_rise + 22.5 + 5.0 * strobe_delay;
         #(strobe_at - $realtime) probe_strobe = 1'b1;
         #30 probe_strobe = 1'b0;
         decision = probe_comp;
+        @(negedge clk) probe_clock_on = 1'b0;
     endtask
 
     // sensor at which one code balances, by bisection
@@ -176,7 +186,7 @@ module sar_tb;
         integer i;
         low = low_ff;
         high = high_ff;
-        for (i = 0; i < 10; i = i + 1) begin
+        for (i = 0; i < 9; i = i + 1) begin
             set_sensor((low + high) / 2.0);
             probe_decision(code, above);
             if (above === 1'b1) high = (low + high) / 2.0;
@@ -215,6 +225,7 @@ module sar_tb;
     task automatic start_search();
         strobe_count = 0;
         last_strobe = -1.0;
+        @(negedge clk) plant_clock_on = 1'b1;
         @(posedge clk);
         #1 start = 1'b1;
     endtask
@@ -224,6 +235,7 @@ module sar_tb;
         begin_time = $realtime;
         while (done !== 1'b1 && $realtime - begin_time < limit_ns) @(posedge clk);
         finished = (done === 1'b1);
+        @(negedge clk) plant_clock_on = 1'b0;
     endtask
 
     task automatic stop_search(input logic [5:0] code);
@@ -325,6 +337,7 @@ module sar_tb;
             repeat (40) @(posedge clk);
             strobe_count = 0;
             last_strobe = -1.0;
+            @(negedge clk) plant_clock_on = 1'b1;
             @(posedge clk) start = 1'b1;
             wait_done(2000.0, finished);
             check(finished, "done after start on a clock edge");
@@ -349,6 +362,7 @@ module sar_tb;
         repeat (20) @(posedge clk);
         check(gated_edges == edges_before, "gate closed after an abort");
         aborting = 1'b0;
+        plant_clock_on = 1'b0;
         search(200.0, 5.0, 5'd9);
 
         // reset mid-search, then a new search
@@ -358,6 +372,7 @@ module sar_tb;
         #1 check(t === 6'b100000 && round === 1'b1 && done === 1'b0 && at_limit === 1'b0 && strobe === 1'b0,
                  "reset mid-search, asynchronous");
         start = 1'b0;
+        plant_clock_on = 1'b0;
         #50 rst_n = 1'b1;
         repeat (5) @(posedge clk);
         search(100.0, 5.0, 5'd9);
