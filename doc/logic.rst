@@ -128,8 +128,10 @@ alone (108). Releasing reset after one flip-flop, and dropping the arming
 flag's clear after the gate opens, were not caught, because neither changes
 what the outputs do in simulation.
 
-``sar_tb`` takes about 2 minutes in Icarus, most of it in the model, so each
-model takes the drive clock only while the bench needs it.
+``sar_tb`` takes about 2.5 minutes in Icarus, most of it in the model, so
+each model takes the drive clock only while the bench needs it. With the
+model's ``tt_r0`` and ``tt_r1`` parameter files it made 956 checks with no
+failure (``signoff sim signoff/bilharm.toml sar_tb``).
 
 Flow
 ----
@@ -152,9 +154,9 @@ delay and no hold check. ``strobe_delay`` is static during a search and is a
 false path. The outputs get 2 ns of output delay (a maximum of 8 ns from
 their edge), counted from the mean clock arrival at the registers.
 
-The figures below come from ``make sar-flow`` on the first commit of this
-logic, and ``signoff sim signoff/bilharm.toml sar_flow`` printed the same.
-It took 3.5 minutes on 2 cores.
+The figures below come from ``make sar-flow`` on commit fd446e0, which took
+3.7 minutes on 2 cores. ``signoff sim signoff/bilharm.toml sar_flow`` printed
+the same slack and violations on the commit before it.
 
 =================================  =========  =========
 Figure                             Slow       Fast
@@ -178,3 +180,11 @@ IF, against about 6 deg of room in the strobe phase row. The cosimulated
 wrapper (``rtl/balance_search_cosim.sv``) therefore delays ``strobe`` by
 ``STROBE_LATENCY_NS`` = 1.47, on top of the 100 ps that the search deck gives
 every output of the cosimulation.
+
+With that delay and the synchronisers and gate in place,
+``signoff sim signoff/bilharm.toml search --corner tt --at range=0`` read a
+residual of 1.82 %, a strobe phase error of 1.47 deg and no code shift for
+1 uS of loss, and found code 21 in both runs, each with ``done`` high and
+``at_limit`` low. comp_zero read 0.196 fF against 0.1 fF, which stands in
+``signoff/pending`` with the decision path. The other corners, range 1 and
+``search_shifted`` were not run with the new logic.

@@ -100,11 +100,11 @@ module sar_tb;
         end
     endtask
 
-    // Beat reference. The LO rise that the search's synchroniser first samples high
-    // lies less than one clock's slip (0.48 ns at 100 MHz) ahead of that clock edge.
-    // The LO slips against the clock 21 times slower than time runs, so the beat,
-    // where a rise meets a rising clock edge, came 21 times that lead before the edge.
-    // The sampler runs on the gated clock, which reaches the synchroniser a delta after clk.
+    // Beat reference. The LO gains 0.48 ns on the clock each cycle at 100 MHz, so
+    // the rise that the search's synchroniser first samples high leads that edge
+    // by less than 0.48 ns, and a lead of x means that the rise met a rising clock
+    // edge (the beat) 21 x before it. The sampler runs on the gated clock, which
+    // reaches the synchroniser a delta after clk.
     real  last_lo_rise = 0.0;
     real  beat_time = 0.0;
     logic lo_sample = 1'b0;

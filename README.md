@@ -90,7 +90,11 @@ with its reason.
 
 ip/bilharm.sp wires the seven cells with estimated wire loads, and floor to
 sense. rtl/balance_search.sv is the search logic, which runs inside ngspice
-through d_cosim and Icarus in the search benches.
+through d_cosim and Icarus in the search benches. It synchronises start and
+reset and runs on the kit's clock gate, which stops it when no search runs
+(doc/logic.rst). Its self-checking bench sar_tb runs around the real-number
+model, and `make sar-flow` takes it through the kit's OpenROAD flow at
+100 MHz and times it at the slow and fast corners.
 
 ## Drawn cells
 
@@ -132,7 +136,8 @@ doc/design_notes.rst:
 The project needs signoff (the sign-off command installed on this machine,
 `signoff help`, which runs Magic, netgen and KLayout's DRC itself), ngspice 45
 with the IHP SG13G2 kit under $PDK_ROOT, KLayout with the kit's PCells, Icarus
-Verilog 13, and Python 3 with numpy, scipy, pytest and matplotlib (.ci/run and
+Verilog 13, OpenROAD with its flow scripts for ihp-sg13g2 under $FLOW_HOME
+and OpenSTA, and Python 3 with numpy, scipy, pytest and matplotlib (.ci/run and
 the Makefile install the Python packages from PyPI). The measurement code in
 bilharm/ uses numpy alone, and matplotlib draws the demo's plot. Each coherent
 200 ns spectrum line is the exact Fourier integral of the straight lines
@@ -145,10 +150,11 @@ waveform, and the sharp edges of the switched waveforms alias nothing.
 |---|---|
 | ip/ | one SPICE subcircuit a cell, and the top cell bilharm.sp |
 | rtl/ | balance_search and its d_cosim wrapper |
+| flow/ | the flow's configuration, constraints and script for balance_search |
 | benches/ | one ngspice deck a bench, with shared parts in benches/parts/ |
 | bilharm/ | the Python measurement code that each deck's post runs, the bank's merger and the demo's plot |
 | layout/ | one klayout.db script a drawn cell, and the PNG plotter |
 | tests/ | pytest tests, Icarus benches (tests/rtl/), planted faults (tests/faults/) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | records/ | the configurations of the records that CI does not run |
-| doc/ | decision path, design review table, design notes and layout pictures |
+| doc/ | decision path, design review table, design notes, the search logic and layout pictures |
