@@ -83,19 +83,20 @@ half cycle, which can leave a short glitch. The benches use 6 to 13.
 Verification
 ------------
 
-====================  ====================================================
-Bench                 What it shows
-====================  ====================================================
-tb_balance_search     Icarus, behavioural bridge: codes and at_limit over
-                      18 sensor values and 5 LO offsets, strobe lag and
-                      spacing, LO unknown for one cycle, abort
-tb_balance_search     Icarus: every output known after reset
-_reset (``sar_reset``)
-``sar_tb``            Icarus, the real-number model (``tt_r0`` and
-                      ``tt_r1`` parameters): prints ``failures = N``
-``search``            ngspice with the whole chain, the logic cosimulated
-                      with the flow's strobe latency
-====================  ====================================================
+=======================  =================================================
+Bench                    What it shows
+=======================  =================================================
+tb_balance_search        Icarus with a behavioural bridge: codes and
+                         at_limit over 18 sensor values and 5 LO offsets,
+                         strobe lag and spacing, an LO unknown for one
+                         cycle, an abort
+tb_balance_search_reset  Icarus: every output known after reset (bench
+                         ``sar_reset``)
+sar_tb                   Icarus with the real-number model (``tt_r0`` and
+                         ``tt_r1`` parameters): prints ``failures = N``
+search                   ngspice with the whole chain, the logic
+                         cosimulated with the flow's strobe latency
+=======================  =================================================
 
 ``sar_tb`` (``tests/rtl/sar_tb.sv``) wires balance_search to the model and
 keeps a second model with the same parameters and sensor, which it strobes
