@@ -13,7 +13,8 @@ read_spef $::env(SAR_FLOW_SPEF)
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-check_setup -verbose
+# check_setup returns 1 when nothing is unclocked or unconstrained
+if {![check_setup -verbose]} { error "check_setup: unclocked or unconstrained paths" }
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout}
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout}
 
