@@ -905,5 +905,5 @@ later one.
 
 **Model run time.** ``sar_tb`` with both models on the drive clock for the
 whole run took 7 minutes in Icarus. Each model now takes the clock only
-while the bench needs it, and the bench takes 2 minutes with the same result
-(956 checks, no failure).
+while the bench needs it, and the bench takes 2 to 3 minutes with the same
+result (956 checks, no failure).
