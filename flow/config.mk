@@ -20,8 +20,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
-# Pins on the left and right edges sat against the supply straps there, and
-# the router took most of its time on that one spacing violation.
+# The clk pin on the left edge met VDD in a Metal3 spacing violation, which
+# took the router most of its time, so the pins stay off the left and right edges.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # The Liberty fanout limit of 8 holds on the clock tree too.
