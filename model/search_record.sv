@@ -128,18 +128,36 @@ module search_record;
 
   int log;
 
+  // Icarus's $dist_normal gives strongly correlated successive draws from one seed,
+  // so the offsets come from xorshift32 and Box-Muller
+  int unsigned random_state = 1;
+
+  function automatic real uniform();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 17;
+    random_state ^= random_state << 5;
+    return (real'(random_state) + 1.0) / 4294967297.0;
+  endfunction
+
+  function automatic real normal();
+    real first;
+    first = uniform();
+    return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * 3.14159265358979 * uniform());
+  endfunction
+
   task automatic report(input string name, input real sensor_ff, input int code, input bit rounded,
                         input bit finished, input bit limit, input real residual_ff, input bit pass);
     $fdisplay(log, "record %s %0d %s %.4f %0d %0d %0d %0d %.4f %.3f %s", corner, sensor_range, name, sensor_ff,
               code, rounded, finished, limit, residual_ff, 100.0 * residual_ff / span_ff, pass ? "pass" : "FAIL");
   endtask
 
-  // air, full scale, 10 % beyond each end, and 0.1 step either side of the boundaries at the major carries
+  // air, full scale, 10 % beyond each end, both ends of the bank, and 0.1 step either
+  // side of the boundaries at the major carries
   task automatic sweep();
     int code, carries[3];
     bit rounded, finished, limit, pass;
-    real residual, slope, boundary, sensor;
-    string name;
+    real residual, slope, boundary, sensor, bottom, top, beyond[4];
+    string name, beyond_names[4];
 
     search_once(air_ff, code, rounded, finished, limit, residual, slope);
     pass = finished && !limit && rounded && $abs(100.0 * residual / span_ff) <= 4.0;
@@ -149,15 +167,20 @@ module search_record;
     pass = finished && !limit && rounded && $abs(100.0 * residual / span_ff) <= 4.0;
     report("full", full_ff, code, rounded, finished, limit, residual, pass);
 
-    sensor = air_ff - 0.1 * span_ff;
-    search_once(sensor, code, rounded, finished, limit, residual, slope);
-    pass = finished && limit && code == 0;
-    report("below_air", sensor, code, rounded, finished, limit, residual, pass);
-
-    sensor = full_ff + 0.1 * span_ff;
-    search_once(sensor, code, rounded, finished, limit, residual, slope);
-    pass = finished && limit && code == 63;
-    report("above_full", sensor, code, rounded, finished, limit, residual, pass);
+    // 10 % beyond each end of the range, which the bank reaches, and two steps beyond the bank's own ends
+    beyond_names = '{"below_air", "above_full", "below_bank", "above_bank"};
+    // the bank's ends: below code 0's base level and above code 63 with round, at_limit must rise
+    balance_point(0, 0, air_ff, bottom);
+    balance_point(63, 1, full_ff, top);
+    beyond = '{air_ff - 0.1 * span_ff, full_ff + 0.1 * span_ff, bottom - 2.0 * step_ff, top + 2.0 * step_ff};
+    foreach (beyond[i]) begin
+      sensor = beyond[i];
+      search_once(sensor, code, rounded, finished, limit, residual, slope);
+      if (sensor < bottom) pass = finished && limit && code == 0;
+      else if (sensor > top) pass = finished && limit && code == 63;
+      else pass = finished && !limit && rounded && $abs(100.0 * residual / span_ff) <= 4.0;
+      report(beyond_names[i], sensor, code, rounded, finished, limit, residual, pass);
+    end
 
     // the boundary between final codes k - 1 and k is code k's balance point with round low
     carries = '{16, 32, 48};
@@ -176,11 +199,11 @@ module search_record;
 
   // sensor values spread evenly from air to full scale, each search with its own offset
   task automatic noise_run(input int count, input real offset_sigma_ff, input real noise_ff, input int seed);
-    int code, random;
+    int code;
     bit rounded, finished, limit, pass;
     real residual, slope, sensor, offset_ff;
     string name;
-    random = seed;
+    random_state = seed == 0 ? 1 : seed;
 
     // decision slope at mid code, to refer the offset and noise to the comparator's input
     search_once(0.5 * (air_ff + full_ff), code, rounded, finished, limit, residual, slope);
@@ -189,7 +212,7 @@ module search_record;
 
     for (int i = 0; i < count; i++) begin
       sensor = air_ff + (i + 0.5) * span_ff / count;
-      offset_ff = offset_sigma_ff * $dist_normal(random, 0, 1000000) / 1.0e6;
+      offset_ff = offset_sigma_ff * normal();
       model.offset_v = offset_ff * slope;
       search_once(sensor, code, rounded, finished, limit, residual, slope);
       pass = finished && !limit && $abs(100.0 * residual / span_ff) <= 4.0;
