@@ -182,3 +182,26 @@ def balance_point(capacitance, phasors):
     if b == 0:
         raise MeasurementError("the output does not move with capacitance")
     return float((-a / b).real)
+
+
+def in_phase_error(reference, candidate):
+    """Largest difference of two sweeps of phasors along the reference's own change.
+
+    Both sweeps are projected on the change of the reference from its first point to
+    its last, and each point's difference is divided by the largest in-phase amplitude
+    of the reference. Returns that worst share and the two in-phase sweeps.
+    """
+    reference = np.asarray(reference, complex)
+    candidate = np.asarray(candidate, complex)
+    if reference.ndim != 1 or reference.size < 2 or reference.shape != candidate.shape:
+        raise MeasurementError("two sweeps of two or more points and of equal count are needed")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(candidate))):
+        raise MeasurementError("a phasor is not finite")
+    direction = reference[-1] - reference[0]
+    reference_in_phase = np.array([projection(one, direction) for one in reference])
+    candidate_in_phase = np.array([projection(one, direction) for one in candidate])
+    largest = np.max(np.abs(reference_in_phase))
+    if largest == 0:
+        raise MeasurementError("the reference has no in-phase amplitude")
+    return float(np.max(np.abs(candidate_in_phase - reference_in_phase)) / largest), \
+        reference_in_phase, candidate_in_phase

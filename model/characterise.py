@@ -2,7 +2,7 @@
 """Parameters of the real-number model from block simulations at one corner and range.
 
 Run from the project's root with signoff's SIGNOFF_* variables set (a command bench),
-as `python3 model/characterise.py OUTPUT.params`.
+as `python3 model/characterise.py RANGE OUTPUT.params`.
 """
 
 import math
@@ -20,7 +20,7 @@ BRIDGE_PORTS = ["dp", "dn", "sense", "ref", "outp", "outn"]
 BANK_HZ = [1e8, 1e9, 2e9, 4e9, 6e9, 1e10]
 MIXER_HZ = [1e8, 3e8, 1e9, 3e9, 6e9, 1e10]
 BANK_SETTINGS = [(0, 0), (63, 0), (0, 1), (32, 0)]
-IF_HZ = [1e6, 5e6, 15e6, 25e6, 35e6, 50e6, 80e6]
+IF_HZ = [1e6, 5e6, 15e6, 25e6, 35e6, 45e6]
 
 
 class SimulationError(RuntimeError):
@@ -50,13 +50,13 @@ def vdd_volts():
     return float(environment("vdd"))
 
 
-def deck_head(title):
+def deck_head(title, sensor_range):
     lines = [title,
              f".include {environment('header')}",
              f".include {environment('netlist')}",
              f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / STANDARD_CELLS}",
              f".include {ROOT / 'ip' / 'bilharm.sp'}",
-             f".param range={int(float(environment('range')))}",
+             f".param range={sensor_range}",
              "vdd vdd 0 {vdd}"]
     return "\n".join(lines) + "\n"
 
@@ -89,8 +89,8 @@ def tagged(output, tag):
 
 # bridge
 
-def bridge_deck():
-    text = deck_head("* model: bridge admittance matrix and the bank's wiring")
+def bridge_deck(sensor_range):
+    text = deck_head("* model: bridge admittance matrix and the bank's wiring", sensor_range)
     text += "vrange rangepin 0 {range*vdd}\n"
     for driven in BRIDGE_PORTS:
         nodes = []
@@ -142,8 +142,8 @@ def bridge_parameters(output):
 
 # trim bank
 
-def bank_deck():
-    text = deck_head("* model: trim bank admittance at ref and floor against code and frequency")
+def bank_deck(sensor_range):
+    text = deck_head("* model: trim bank admittance at ref and floor against code and frequency", sensor_range)
     for bit in range(6):
         text += f"vb{bit} b{bit} 0 0\nxb{bit} t{bit} b{bit} vdd 0 sg13g2_buf_2\n"
     text += ("vbround bround 0 0\nxbround round bround vdd 0 sg13g2_buf_2\n"
@@ -214,18 +214,27 @@ def bank_parameters(output):
 
 # mixer and IF amplifier
 
-def ifchain_deck():
+def ifchain_deck(sensor_range):
     loads = wire_loads()
-    text = deck_head("* model: mixer input, IF amplifier and comparator low-pass, LO held in one phase")
+    text = deck_head("* model: mixer input, IF amplifier and comparator low-pass, LO held in one phase", sensor_range)
     text += f"""vlop lop 0 {{vdd}}
 vlon lon 0 0
 vstrobe strobe 0 0
-* amplifier path: the RF side through large coupling capacitors, so it keeps its own DC
-vrfp rfsp 0 dc 0 ac 0.5
-vrfn rfsn 0 dc 0 ac -0.5
-crfp rfsp rfp 10n
-crfn rfsn rfn 10n
-xmixer rfp rfn lop lon mixp mixn 0 mixer
+* the amplifier's source: the bridge with its wiring, driver held, signal current at its outputs
+vdrive drive 0 {{vdd}}
+rdp drive dp 50
+rdn dn 0 50
+vrange rangepin 0 {{range*vdd}}
+xbridge dp dn sense ref rfp rfn rangepin vdd 0 bridge
+xwbank sense ref 0 bank_wiring
+xwoutp rfp 0 cparasitic {loads['outp']}
+xwoutn rfn 0 cparasitic {loads['outn']}
+isigp 0 rfp dc 0 ac 1
+isign 0 rfn dc 0 ac -1
+* current meters into the mixer
+vmp rfp rfpm 0
+vmn rfn rfnm 0
+xmixer rfpm rfnm lop lon mixp mixn 0 mixer
 xamp mixp mixn ifp ifn vdd 0 if_amp
 xcomp ifn ifp strobe comp vdd 0 comparator
 xwmixp mixp 0 cparasitic {loads['mixp']}
@@ -250,7 +259,7 @@ echo "common $&common"
 """
     for frequency in IF_HZ:
         text += (f"ac lin 1 {frequency:g} {frequency:g}\n"
-                 "let zt = (v(ifp) - v(ifn)) / (-i(vrfp) + i(vrfn))\n"
+                 "let zt = (v(ifp) - v(ifn)) / (i(vmp) - i(vmn))\n"
                  "let lp = v(xcomp.inp_f) / v(ifn)\n"
                  "let zt_re = real(zt)\nlet zt_im = imag(zt)\nlet lp_re = real(lp)\nlet lp_im = imag(lp)\n"
                  f"echo \"ifamp {frequency:g} $&zt_re $&zt_im $&lp_re $&lp_im\"\n")
@@ -314,9 +323,9 @@ def ifchain_parameters(output):
 
 # buffers
 
-def buffer_deck():
+def buffer_deck(sensor_range):
     loads = wire_loads()
-    text = deck_head("* model: drive and LO buffers into their loads, delay and edges")
+    text = deck_head("* model: drive and LO buffers into their loads, delay and edges", sensor_range)
     text += f""".param period=1n
 vclk clks 0 pulse(0 {{vdd}} 0.2n 30p 30p {{period/2 - 30p}} {{period}})
 rclk clks clk 50
@@ -374,15 +383,15 @@ def buffer_parameters(output):
 
 # whole characterisation
 
-def characterise(folder):
+def characterise(folder, sensor_range):
     folder = Path(folder)
-    parameters = {"range": int(float(environment("range")))}
-    parameters.update(bridge_parameters(run_deck("model_bridge", bridge_deck(), folder)))
-    bank, bank_fits, _ = bank_parameters(run_deck("model_bank", bank_deck(), folder))
+    parameters = {"range": sensor_range}
+    parameters.update(bridge_parameters(run_deck("model_bridge", bridge_deck(sensor_range), folder)))
+    bank, bank_fits, _ = bank_parameters(run_deck("model_bank", bank_deck(sensor_range), folder))
     parameters.update(bank)
-    chain, chain_fits = ifchain_parameters(run_deck("model_ifchain", ifchain_deck(), folder))
+    chain, chain_fits = ifchain_parameters(run_deck("model_ifchain", ifchain_deck(sensor_range), folder))
     parameters.update(chain)
-    parameters.update(buffer_parameters(run_deck("model_buffers", buffer_deck(), folder)))
+    parameters.update(buffer_parameters(run_deck("model_buffers", buffer_deck(sensor_range), folder)))
     return parameters, {**bank_fits, **chain_fits}
 
 
@@ -398,15 +407,15 @@ def write_parameters(path, parameters, fits):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: characterise.py OUTPUT.params", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: characterise.py RANGE OUTPUT.params", file=sys.stderr)
         return 2
     try:
-        parameters, fits = characterise(environment("dir"))
+        parameters, fits = characterise(environment("dir"), int(argv[1]))
     except SimulationError as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
-    write_parameters(argv[1], parameters, fits)
+    write_parameters(argv[2], parameters, fits)
     for name, value in parameters.items():
         print(f"# {name} {value:.6g}")
     return 0

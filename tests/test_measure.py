@@ -209,3 +209,45 @@ def test_balance_point_on_a_sweep_point():
 def test_balance_point_refuses_two_crossings():
     with pytest.raises(MeasurementError, match="more than once"):
         measure.balance_point([10, 20, 30, 40], [1e-3, -1e-3, 1e-3, 2e-3])
+
+
+# model against transistors
+
+def test_in_phase_error_known_answer():
+    turn = np.exp(0.6j)
+    reference = turn * np.array([-2.0, -1.0, 0.5, 3.0])
+    candidate = reference.copy()
+    candidate[2] += 0.12 * turn
+    error, reference_in_phase, _ = measure.in_phase_error(reference, candidate)
+    assert error == pytest.approx(0.04, rel=1e-9)
+    assert reference_in_phase == pytest.approx([-2.0, -1.0, 0.5, 3.0])
+
+
+def test_in_phase_error_catches_double_gain_and_swapped_sign():
+    reference = np.exp(-1.1j) * np.linspace(-1.0, 2.0, 5)
+    assert measure.in_phase_error(reference, 2 * reference)[0] == pytest.approx(1.0)
+    assert measure.in_phase_error(reference, -reference)[0] == pytest.approx(2.0)
+
+
+def test_in_phase_error_picks_the_worst_in_both_orders():
+    reference = np.array([-1.0, 0.0, 1.0]) + 0j
+    early = reference + np.array([0.3, 0.1, 0.0])
+    late = reference + np.array([0.0, 0.1, 0.3])
+    assert measure.in_phase_error(reference, early)[0] == pytest.approx(0.3)
+    assert measure.in_phase_error(reference, late)[0] == pytest.approx(0.3)
+
+
+def test_in_phase_error_ignores_quadrature():
+    reference = np.array([-1.0, 1.0]) + 0j
+    assert measure.in_phase_error(reference, reference + 0.5j)[0] == pytest.approx(0.0)
+
+
+def test_in_phase_error_refuses_missing_and_garbled():
+    with pytest.raises(MeasurementError):
+        measure.in_phase_error([1.0 + 0j], [1.0 + 0j])
+    with pytest.raises(MeasurementError):
+        measure.in_phase_error([1.0, 2.0], [1.0, 2.0, 3.0])
+    with pytest.raises(MeasurementError):
+        measure.in_phase_error([1.0, float("nan")], [1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        measure.in_phase_error([1.0, 1.0], [1.0, 2.0])
