@@ -33,9 +33,11 @@ module bilharm_model (
   // complex IF amplitude (V) of harmonic n at n times the beat, after the last update
   real if_re[1:HIGHEST_HARMONIC];
   real if_im[1:HIGHEST_HARMONIC];
+  // triggered after every update, so a bench that reads on a drive edge gets this edge's values
+  event updated;
 
   // parameters, in the parameter file's units
-  localparam int COUNT = 39;
+  localparam int COUNT = 43;
   string names[COUNT] = '{
       "range",
       "arm_sense_ff", "arm_ref_ff", "couple_sense_ff", "couple_ref_ff", "couple_sr_ff",
@@ -48,6 +50,7 @@ module bilharm_model (
       "if_transimpedance_ohm", "if_f0_mhz", "if_q",
       "lowpass_mhz", "lowpass_gain",
       "mixer_us", "mixer_ff", "mixer_tau_ps",
+      "summing_us", "summing_ff", "outn_self_ff", "outn_self_us",
       "drive_delay_ps", "drive_edge_ps", "drive_swing_v", "lo_delay_ps"};
   real value[COUNT];
   bit loaded = 0;
@@ -152,9 +155,37 @@ module bilharm_model (
     yi += omega * p("mixer_ff") * 1e-15;
   endtask
 
+  // Each mixer port is a branch Zm to the summing nodes' common mode Zc, which
+  // the loop does not hold at the drive frequency. outp sees its branch in
+  // series with Zc in parallel with the other branch and outn's dummy arms (Zn).
+  // Returns outp's load admittance and, per volt at outp, the difference of the
+  // two ports' currents that the mixer commutates.
+  task automatic mixer_load(input real omega, output real yr, output real yi, output real dr, output real di);
+    real zmr, zmi, zcr, zci, znr, zni, tr, ti, ur, ui, pr, pi_, vcr, vci, inr, ini;
+    mixer_admittance(omega, tr, ti);
+    cdiv(1.0, 0.0, tr, ti, zmr, zmi);
+    cdiv(1.0, 0.0, p("summing_us") * 1e-6, omega * p("summing_ff") * 1e-15, zcr, zci);
+    cdiv(1.0, 0.0, p("outn_self_us") * 1e-6, omega * (p("outn_self_ff") + p("wiring_out_ff")) * 1e-15, znr, zni);
+
+    // Zc || (Zm + Zn), then the series branch
+    cmul(zcr, zci, zmr + znr, zmi + zni, tr, ti);
+    cdiv(tr, ti, zcr + zmr + znr, zci + zmi + zni, pr, pi_);
+    cdiv(1.0, 0.0, zmr + pr, zmi + pi_, yr, yi);
+
+    // common-mode node and outn's current, per volt at outp
+    cmul(yr, yi, zmr, zmi, tr, ti);
+    vcr = 1.0 - tr;
+    vci = -ti;
+    cdiv(-vcr, -vci, zmr + znr, zmi + zni, inr, ini);
+    dr = yr - inr;
+    di = yi - ini;
+  endtask
+
   // Bridge: nodal equations of sense (s), ref (r) and outp (o) at one frequency,
-  // driven by dp = vd and dn = -vd, solved for outp by Cramer's rule. Returns the
-  // current into the mixer's input. The dummy arms leave outn at zero.
+  // driven by dp = vd and dn = -vd, solved for outp by Cramer's rule, with the
+  // mixer's load at outp. Returns the
+  // difference of the currents into the mixer's two ports. The dummy arms leave
+  // outn with no drive of its own.
   //   [ds     -j sr  -j cs] [vs]   [ j as vd]     ds = ys + j (as + cs + sr)
   //   [-j sr  dr     -j cr] [vr] = [-j ar vd]     dr = yr + j (ar + cr + sr)
   //   [-j cs  -j cr  do   ] [vo]   [ 0      ]     do = yo + j (cs + cr)
@@ -162,7 +193,7 @@ module bilharm_model (
                                 output real ir, output real ii);
     real as_, ar_, cs, cr, sr;
     real dsr, dsi, drr, dri, dor, doi, tr, ti, ur, ui;
-    real bsr, bsi, brr, bri, detr, deti, numr, numi, vor, voi, mr, mi;
+    real bsr, bsi, brr, bri, detr, deti, numr, numi, vor, voi, lr, li;
     as_ = omega * p("arm_sense_ff") * 1e-15;
     ar_ = omega * p("arm_ref_ff") * 1e-15;
     cs = omega * p("couple_sense_ff") * 1e-15;
@@ -177,7 +208,7 @@ module bilharm_model (
     bank_admittance(omega, code, half, drr, dri);
     drr += p("ref_node_us") * 1e-6;
     dri += omega * (p("ref_node_ff") + p("wiring_ref_ff")) * 1e-15 + ar_ + cr + sr;
-    mixer_admittance(omega, dor, doi);
+    mixer_load(omega, dor, doi, lr, li);
     dor += p("out_node_us") * 1e-6;
     doi += omega * (p("out_node_ff") + p("wiring_out_ff")) * 1e-15 + cs + cr;
     cmul(0.0, as_, vdr, vdi, bsr, bsi);
@@ -195,8 +226,7 @@ module bilharm_model (
     numr += ur;
     numi += ui;
     cdiv(numr, numi, detr, deti, vor, voi);
-    mixer_admittance(omega, mr, mi);
-    cmul(vor, voi, mr, mi, ir, ii);
+    cmul(vor, voi, lr, li, ir, ii);
   endtask
 
   // IF amplifier: transimpedance over a second-order denominator
@@ -275,6 +305,7 @@ module bilharm_model (
     comp_in = 0.5 * (target + last_target) + (comp_in - 0.5 * (target + last_target)) * decay;
     last_target = target;
     last_update = now;
+    -> updated;
   endtask
 
   always @(drv_clk) update();

@@ -130,6 +130,9 @@ def bridge_parameters(output):
         value = to_ground(node)
         parameters[f"{name}_ff"] = value.imag / omega * 1e15
         parameters[f"{name}_us"] = value.real * 1e6
+    # outn with the drive at rest: the dummy arms' load on the mixer's other port
+    parameters["outn_self_ff"] = y["outn", "outn"].imag / omega * 1e15
+    parameters["outn_self_us"] = y["outn", "outn"].real * 1e6
     wiring = {node: complex(float(re), float(im)) for node, re, im in tagged(output, "wiring")}
     parameters["wiring_sense_ff"] = wiring["wsense"].imag / omega * 1e15
     parameters["wiring_ref_ff"] = wiring["wref"].imag / omega * 1e15
@@ -243,6 +246,19 @@ xwifp ifp 0 cparasitic {loads['ifp']}
 xwifn ifn 0 cparasitic {loads['ifn']}
 cadcp ifp 0 200f
 cadcn ifn 0 200f
+* common-mode input admittance with the amplifier's summing nodes as they are
+vcm cms 0 dc 0 ac 1
+ccm cms cmin 10n
+vmc cmin cmport 0
+xmixerc cmport cmport lop lon cmsp cmsn 0 mixer
+xampc cmsp cmsn cmop cmon vdd 0 if_amp
+xcompc cmon cmop strobe compc vdd 0 comparator
+xwcmsp cmsp 0 cparasitic {loads['mixp']}
+xwcmsn cmsn 0 cparasitic {loads['mixn']}
+xwcmop cmop 0 cparasitic {loads['ifp']}
+xwcmon cmon 0 cparasitic {loads['ifn']}
+cadccp cmop 0 200f
+cadccn cmon 0 200f
 * input admittance with the summing nodes held, as the loop holds them at the IF
 vlp rflp 0 dc 0 ac 1
 clp rflp rfl 10n
@@ -266,7 +282,8 @@ echo "common $&common"
     for frequency in MIXER_HZ:
         text += (f"ac lin 1 {frequency:g} {frequency:g}\n"
                  "let y_re = real(-i(vlp))\nlet y_im = imag(-i(vlp))\n"
-                 f"echo \"mixer {frequency:g} $&y_re $&y_im\"\n")
+                 "let cm = i(vmc) / v(cmport)\nlet cm_re = real(cm)\nlet cm_im = imag(cm)\n"
+                 f"echo \"mixer {frequency:g} $&y_re $&y_im $&cm_re $&cm_im\"\n")
     text += ".endc\n.end\n"
     return text
 
@@ -303,6 +320,7 @@ def ifchain_parameters(output):
     rows = tagged(output, "mixer")
     frequencies = np.array([float(row[0]) for row in rows])
     admittance = np.array([complex(float(row[1]), float(row[2])) for row in rows])
+    common = np.array([complex(float(row[3]), float(row[4])) for row in rows])
     omega = 2 * math.pi * frequencies
 
     # input as a conductance with a lag beside a capacitance
@@ -318,7 +336,25 @@ def ifchain_parameters(output):
         raise SimulationError("the mixer's fit did not converge")
     parameters["mixer_us"], parameters["mixer_ff"], parameters["mixer_tau_ps"] = result.x
     mixer_fit = np.max(np.abs(residual_mixer(result.x)))
-    return parameters, {"if_amp": if_fit, "mixer": mixer_fit}
+
+    # The single-ended signal at outp puts half its current into the summing nodes'
+    # common mode, which the loop does not hold at the drive frequency. Their
+    # common-mode admittance is what is left of the ports tied together once the
+    # two input branches are taken off.
+    # Above 1 GHz the branches dominate and the difference is noise, so the
+    # conductance and capacitance are fitted up to 1 GHz only.
+    summing = 1 / (1 / common - 1 / (2 * admittance))
+    low = frequencies <= 1e9
+    design = np.concatenate([np.column_stack([np.ones(low.sum()), np.zeros(low.sum())]),
+                             np.column_stack([np.zeros(low.sum()), omega[low]])])
+    weights = 1 / np.concatenate([np.abs(summing[low]), np.abs(summing[low])])
+    target = np.concatenate([summing[low].real, summing[low].imag])
+    (conductance, capacitance), *_ = np.linalg.lstsq(design * weights[:, None], target * weights, rcond=None)
+    parameters["summing_us"] = conductance * 1e6
+    parameters["summing_ff"] = capacitance * 1e15
+    model = conductance + 1j * omega[low] * capacitance
+    summing_fit = float(np.max(np.abs(model - summing[low]) / np.abs(summing[low])))
+    return parameters, {"if_amp": if_fit, "mixer": mixer_fit, "summing": summing_fit}
 
 
 # buffers

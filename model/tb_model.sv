@@ -1,7 +1,7 @@
 `timescale 1ns / 1fs
 
 // Runs the model at a fixed code through a schedule of sensor values and writes
-// if_diff and comp_in at every drive edge.
+// if_diff and comp_in after every update.
 module tb_model;
   reg drv_clk = 0, lo_clk = 0, strobe = 0;
   reg [5:0] t = 0;
@@ -37,7 +37,7 @@ module tb_model;
     end
   end
 
-  always @(drv_clk) if (trace != 0) $fdisplay(trace, "%.6f %.9e %.9e", $realtime, dut.if_diff, dut.comp_in);
+  always @(dut.updated) if (trace != 0) $fdisplay(trace, "%.6f %.9e %.9e", $realtime, dut.if_diff, dut.comp_in);
 
   initial begin
     int schedule, status;
