@@ -37,9 +37,25 @@ couplings and its shunt admittance. The sense node carries the sensor
 Y = G + jwC (with a Debye branch jwC_d/(1 + jw tau) when one is set), the
 bank's floor replica, its wiring and the bridge's own parasitics. The ref node
 carries the trim bank at its code, its wiring and parasitics. The output node
-carries the mixer's input admittance and the wiring. The current into the
-mixer is I_n = Y_mix v_o. The dummy arms cancel at outn, so outn carries no
-signal.
+carries its wiring and the mixer.
+
+The mixer's load is not a plain resistor to ground. Each port is a branch
+Z_m (input resistor and switch) into the summing nodes, and a single-ended
+signal at outp puts half its current into their common mode, which the
+amplifier's loop does not hold at the drive frequency (about 1.3 pF and
+250 uS at tt). The common-mode voltage then drives outn, which the dummy arms
+load with Z_n (about 280 fF). So outp sees
+
+.. math:: Z_{load} = Z_m + Z_c \parallel (Z_m + Z_n)
+
+and with v_c the common-mode voltage, the mixer commutates the difference of
+the two ports' currents:
+
+.. math:: I_n = rac{v_o - v_c}{Z_m} + rac{v_c}{Z_m + Z_n}
+
+Leaving this out put the model's outp at 1.15 mV against 1.74 mV on the
+transistors at ss_cold (0.1 GHz drive, air, code 24), and outn's 1 mV went
+unexplained.
 
 The trim bank and its floor are written as a lossless and a lossy part,
 because the switches' resistance makes the bank lossy above 1 GHz (DR26):
@@ -90,12 +106,16 @@ noise_v            set   rms noise added to comp_in at each strobe (V), fixed se
 if_diff            read  ifp - ifn (V), updated at every drive edge
 comp_in            read  Comparator input after its low-pass, ifn - ifp (V)
 if_re, if_im       read  Complex IF amplitude of harmonic n (V), arrays over 1 to 9
+updated            event Triggered after every update (drive edges and strobe)
 load(path)         task  Reads a parameter file; ``+model_params=PATH`` does it at time 0
 =================  ====  ===============================================================
 
 A missing file, a missing or unknown parameter, or a line that is not
 ``name value`` stops the simulation with ``$fatal``. So does a range pin that
-differs from the file's range.
+differs from the file's range. A bench that samples if_diff or comp_in on a
+drive edge should wait for ``updated``: on the edge itself it can read the
+values of the edge before, which is half a drive period (9 deg of the beat at
+0.1 GHz) late.
 
 Parameters
 ----------
@@ -128,8 +148,12 @@ half_fixed/lossy_ff,     Change when round rises                              ro
 half_tau_ps
 floor_fixed/lossy_ff,    Floor replica on the sense arm                       same deck, floor pin
 floor_tau_ps
-mixer_us, mixer_ff,      Mixer input: conductance with a lag, beside a        mixer with its summing nodes held, LO held,
-mixer_tau_ps             capacitance                                          0.1 to 10 GHz
+mixer_us, mixer_ff,      Mixer input branch: conductance with a lag, beside   mixer with its summing nodes held, LO held,
+mixer_tau_ps             a capacitance                                        0.1 to 10 GHz
+summing_us, summing_ff   Summing nodes' common mode, both together            mixer and IF amplifier with both ports driven
+                                                                              together, less the two branches, to 1 GHz
+outn_self_ff,            outn's load from the dummy arms, drive at rest       bridge, admittance matrix
+outn_self_us
 if_transimpedance_ohm,   IF amplifier transimpedance and its pole pair        bridge, mixer, IF amplifier, comparator and
 if_f0_mhz, if_q                                                               ADC load, LO held, 1 to 45 MHz, fitted
 lowpass_mhz,             Comparator input low-pass corner and DC gain         same deck, comparator's filtered input
