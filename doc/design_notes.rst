@@ -865,3 +865,43 @@ With the bank's new wiring loads the bench's codes left the samples' mean
 8 fF (range 0) and 12 fF (range 1) below balance, so the codes went to 23 and
 21. The samples then sit within 4 fF of balance, and the sigma reads 0.93 and
 1.56 fF (the same command after that change).
+
+Real-number model
+-----------------
+
+**Model's IF phase 12 deg behind the transistors.** The first ``model`` runs
+read an in-phase error of 2.3 % at tt and 3.7 % at ss_cold in range 0, with
+the model's amplitude within 1 % of the transistors' but its phase 12 to 13
+deg behind. Run against the equations in Python, the model's own phasors were
+right and its trace was 9 deg late, half a drive period at the beat. The
+model's bench sampled ``if_diff`` on the drive edge, in the same time step as
+the model's update, and read the edge before. The model now triggers an event,
+``updated``, after each update and its bench samples on that. tt range 0 then
+read 0.51 %.
+
+**The mixer's load couples outp to outn.** A scratch run of the chain at
+ss_cold (range 0, air, code 24, 0.1 GHz drive) showed 1.74 mV at outp and
+0.97 mV at outn at the drive frequency, where the first model put 1.15 mV at
+outp and nothing at outn. The single-ended signal at outp sends half its
+current into the summing nodes' common mode, which carries 1.07 mV at the
+drive frequency because the loop does not hold it there (about 1.3 pF and
+250 uS). That voltage reaches outn through the other port, and the dummy arms
+load it. The characterisation now measures the common-mode admittance (both
+ports driven together, less the two input branches) and the dummy arms' load
+at outn, and the model solves the two ports with it. Its outp and outn then
+read 1.61 and 1.02 mV. Rerunning the model alone against the same transistor
+run at ss_cold, the in-phase error read 3.7 % at first, 3.4 % with this change
+and 2.3 % with the bench fix above as well.
+
+**Recovered permittivity was the conjugate.** The first ``debye`` run
+returned eps_s 15.0 and eps_inf 14.0 (229 % error). Each recovered point was
+the conjugate of the material's permittivity: with the LO above the drive the
+IF carries the conjugate of each harmonic's phasor, so the readings are
+conjugated before the three-standard calibration.
+
+**Agreement bench over its CPU time.** Five sensor values with 100 ns of
+settling and a 50 ps step took 6 CPU minutes at tt (``model``, range 0), the
+whole allowance. Four values (thirds of the step), 60 ns of settling and a
+0.1 ns step take 3.3 to 3.6 minutes, and moved the transistors' in-phase IF
+by 0.2 % at most (8.535 against 8.521 mV at air, 10.118 against 10.097 mV at
+full scale).
