@@ -30,16 +30,23 @@ BEAT = 5e6
 LO_DELAY = 0.1e-9
 WINDOW = 200e-9
 SETTLE = 60e-9
+GAP = 10e-9
 PARTS = 3
 STEP = 0.1e-9
 
 
 def staircase(sensor_range):
-    """Switch times and the sensor capacitance in each window, in s and fF."""
+    """Switch times and the sensor capacitance in each window, in s and fF.
+
+    Each window ends GAP before the next switch, so that no sample in it sees
+    the next value, and every window starts on a whole drive period, so that the
+    model's samples fall alike in each.
+    """
     c0, k = SENSOR[sensor_range]
     part = 79 * k / PARTS
-    switches = [SETTLE + WINDOW + index * (SETTLE + WINDOW) for index in range(PARTS)]
-    windows = [SETTLE + index * (SETTLE + WINDOW) for index in range(PARTS + 1)]
+    period = SETTLE + WINDOW + GAP
+    switches = [index * period for index in range(1, PARTS + 1)]
+    windows = [SETTLE + index * period for index in range(PARTS + 1)]
     values = [c0 + k + index * part for index in range(PARTS + 1)]
     return switches, windows, values, part
 
@@ -67,7 +74,7 @@ xsensor sense 0 sensor_plain c0={c0:g}f k={k:g}f eps=1
         text += (f"cstep{index} sense plate{index} {part:.6g}f\n"
                  f"sstep{index} plate{index} 0 control{index} 0 bench_switch\n"
                  f"vstep{index} control{index} 0 pwl(0 0 {at:g} 0 {at + 20e-12:g} 1)\n")
-    stop = windows[-1] + WINDOW
+    stop = windows[-1] + WINDOW + GAP
     text += f"""xdut drv_clk lo_clk sense rng t0 t1 t2 t3 t4 t5 round strobe ifp ifn comp vdd 0 bilharm
 cadcp ifp 0 200f
 cadcn ifn 0 200f

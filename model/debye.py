@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bilharm import dielectric, measure  # noqa: E402
 from bilharm.measure import MeasurementError  # noqa: E402
 from model import characterise  # noqa: E402
-from model.agreement import BEAT, CODE, ROUNDING, SENSOR, WINDOW, read_trace, run_model  # noqa: E402
+from model.agreement import BEAT, CODE, GAP, ROUNDING, SENSOR, WINDOW, read_trace, run_model  # noqa: E402
 from model.characterise import SimulationError, environment  # noqa: E402
 
 # Ethanol-like material, implied by the estimates and errors of Table 4.1 and
@@ -35,6 +35,8 @@ SENSOR_RANGE = 0
 DRIVE_HZ = [1e8, 2e8, 5e8, 1e9, 2e9]
 HARMONICS = [1, 3, 5]
 STANDARD_EPS = [1.0, 40.0, 80.0]
+# Each slot is a whole number of drive periods at every frequency, so the model's
+# samples fall alike in every window.
 LEAD = 20e-9
 
 
@@ -43,7 +45,7 @@ def readings(folder, parameters, fdrive):
     c0, k = SENSOR[SENSOR_RANGE]
     sensors = [(c0 + k * eps, 0.0, 0.0) for eps in STANDARD_EPS]
     sensors.append((c0 + k * EPS_INF, k * (EPS_S - EPS_INF), TAU * 1e12))
-    starts = [index * (LEAD + WINDOW) for index in range(len(sensors))]
+    starts = [index * (LEAD + WINDOW + GAP) for index in range(len(sensors))]
     schedule = [f"{start * 1e9:.6f} {capacitance:.6f} 0 {branch:.6f} {tau:.6f}"
                 for start, (capacitance, branch, tau) in zip(starts, sensors)]
     folder = Path(folder) / f"debye_{fdrive:g}"
