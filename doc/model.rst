@@ -4,8 +4,8 @@ Real-number model
 ``model/bilharm_model.sv`` is a real-number SystemVerilog model of the whole
 front end, for benches that are too long for the transistors: the logic's own
 bench around balance_search, the Debye fit, and model-level searches with
-injected noise. It runs in Icarus (``iverilog -g2012``), and its parameters come from block
-simulations at the corner that it stands for.
+injected noise. It runs in Icarus (``iverilog -g2012``), and its parameters
+come from block simulations at the corner that it stands for.
 
 How it works
 ------------
@@ -26,10 +26,10 @@ DN = -V_n:
 
 .. math::
 
-   \begin{bmatrix} d_s & -jB_{sr} & -jB_{cs} \\ -jB_{sr} & d_r & -jB_{cr} \\
-   -jB_{cs} & -jB_{cr} & d_o \end{bmatrix}
-   \begin{bmatrix} v_s \\ v_r \\ v_o \end{bmatrix} =
-   \begin{bmatrix} jB_{as} V_n \\ -jB_{ar} V_n \\ 0 \end{bmatrix}
+   \left[\begin{array}{ccc} d_s & -jB_{sr} & -jB_{cs} \\ -jB_{sr} & d_r & -jB_{cr} \\
+   -jB_{cs} & -jB_{cr} & d_o \end{array}\right]
+   \left[\begin{array}{c} v_s \\ v_r \\ v_o \end{array}\right] =
+   \left[\begin{array}{c} jB_{as} V_n \\ -jB_{ar} V_n \\ 0 \end{array}\right]
 
 B is w times a capacitance (arms, couplings to the output, and the small
 coupling between sense and ref). Each diagonal holds the node's arm and
@@ -51,11 +51,12 @@ load with Z_n (about 280 fF). So outp sees
 and with v_c the common-mode voltage, the mixer commutates the difference of
 the two ports' currents:
 
-.. math:: I_n = rac{v_o - v_c}{Z_m} + rac{v_c}{Z_m + Z_n}
+.. math:: I_n = \frac{v_o - v_c}{Z_m} + \frac{v_c}{Z_m + Z_n}
 
 Leaving this out put the model's outp at 1.15 mV against 1.74 mV on the
-transistors at ss_cold (0.1 GHz drive, air, code 24), and outn's 1 mV went
-unexplained.
+transistors at ss_cold (0.1 GHz drive, air, code 24, a scratch run of the
+chain on the schematic with the bridge and mixer extracted), and outn's 1 mV
+went unexplained.
 
 The trim bank and its floor are written as a lossless and a lossy part,
 because the switches' resistance makes the bank lossy above 1 GHz (DR26):
@@ -94,21 +95,21 @@ Interface
 The ports are those of the front end's logic side: drv_clk, lo_clk, t[5:0],
 round, range, strobe and comp. A bench sets and reads these variables:
 
-=================  ====  ===============================================================
-Name               Dir   Meaning
-=================  ====  ===============================================================
-sensor_ff          set   Sensor capacitance (fF), takes effect at the next update
-sensor_us          set   Sensor conductance (uS)
-debye_ff           set   Debye branch capacitance (fF), 0 leaves the branch out
-debye_tau_ps       set   Debye branch time constant (ps)
-offset_v           set   Comparator input-referred offset (V)
-noise_v            set   rms noise added to comp_in at each strobe (V), fixed seed
-if_diff            read  ifp - ifn (V), updated at every drive edge
-comp_in            read  Comparator input after its low-pass, ifn - ifp (V)
-if_re, if_im       read  Complex IF amplitude of harmonic n (V), arrays over 1 to 9
-updated            event Triggered after every update (drive edges and strobe)
-load(path)         task  Reads a parameter file; ``+model_params=PATH`` does it at time 0
-=================  ====  ===============================================================
+=================  =====  ================================================================
+Name               Dir    Meaning
+=================  =====  ================================================================
+sensor_ff          set    Sensor capacitance (fF), takes effect at the next update
+sensor_us          set    Sensor conductance (uS)
+debye_ff           set    Debye branch capacitance (fF), 0 leaves the branch out
+debye_tau_ps       set    Debye branch time constant (ps)
+offset_v           set    Comparator input-referred offset (V)
+noise_v            set    rms noise added to comp_in at each strobe (V), fixed seed
+if_diff            read   ifp - ifn (V), updated at every drive edge
+comp_in            read   Comparator input after its low-pass, ifn - ifp (V)
+if_re, if_im       read   Complex IF amplitude of harmonic n (V), arrays over 1 to 9
+updated            event  Triggered after every update (drive edges and strobe)
+load(path)         task   Reads a parameter file; ``+model_params=PATH`` does it at time 0
+=================  =====  ================================================================
 
 A missing file, a missing or unknown parameter, or a line that is not
 ``name value`` stops the simulation with ``$fatal``. So does a range pin that
@@ -127,43 +128,30 @@ in. The committed files under ``model/params/`` were made by the ``model``
 bench and say so on their first line. The ``model`` bench never reads them: it
 characterises again in its own run folder.
 
-=======================  ===================================================  ============================================
-Name                     Meaning                                              Block simulation
-=======================  ===================================================  ============================================
-arm_sense_ff, arm_ref_ff Drive arm capacitance of each side                   bridge, admittance matrix at 0.1 GHz
-couple_sense_ff,         Coupling from each arm node to outp                  bridge, admittance matrix
-couple_ref_ff
-couple_sr_ff             Coupling between sense and ref                       bridge, admittance matrix
-sense_node_ff/_us,       Each node's own capacitance and conductance to       bridge, admittance matrix (row sums)
-ref_node_ff/_us,         ground (discharge resistors, parasitics)
-out_node_ff/_us
-wiring_sense_ff,         The bank's wiring on sense and ref, and outp's       bank_wiring and the top cell's wire loads
-wiring_ref_ff,           wire load
-wiring_out_ff
-bank_fixed/lossy_ff,     Bank at code 0, lossless and series-RC parts         trim bank, AC at 0.1 to 10 GHz, fitted
-bank_tau_ps
-step_fixed/lossy_ff,     Change per code                                      codes 0 and 63, same fit
-step_tau_ps
-half_fixed/lossy_ff,     Change when round rises                              round 0 and 1 at code 0, same fit
-half_tau_ps
-floor_fixed/lossy_ff,    Floor replica on the sense arm                       same deck, floor pin
-floor_tau_ps
-mixer_us, mixer_ff,      Mixer input branch: conductance with a lag, beside   mixer with its summing nodes held, LO held,
-mixer_tau_ps             a capacitance                                        0.1 to 10 GHz
-summing_us, summing_ff   Summing nodes' common mode, both together            mixer and IF amplifier with both ports driven
-                                                                              together, less the two branches, to 1 GHz
-outn_self_ff,            outn's load from the dummy arms, drive at rest       bridge, admittance matrix
-outn_self_us
-if_transimpedance_ohm,   IF amplifier transimpedance and its pole pair        bridge, mixer, IF amplifier, comparator and
-if_f0_mhz, if_q                                                               ADC load, LO held, 1 to 45 MHz, fitted
-lowpass_mhz,             Comparator input low-pass corner and DC gain         same deck, comparator's filtered input
-lowpass_gain
-drive_delay_ps,          Drive buffer delay, edge (20 to 80 % over 0.6)       drive buffer into the bridge, transient
-drive_edge_ps,           and swing
-drive_swing_v
-lo_delay_ps              LO buffer delay                                      LO buffer into the mixer, same transient
-range                    Range the file stands for                            the bench's range
-=======================  ===================================================  ============================================
+============================================  =======================================================================================  =======================================================================================
+Name                                          Meaning                                                                                  Block simulation
+============================================  =======================================================================================  =======================================================================================
+arm_sense_ff, arm_ref_ff                      Drive arm capacitance of each side                                                       bridge, admittance matrix at 0.1 GHz
+couple_sense_ff, couple_ref_ff                Coupling from each arm node to outp                                                      bridge, admittance matrix
+couple_sr_ff                                  Coupling between sense and ref                                                           bridge, admittance matrix
+sense_node_ff, sense_node_us                  Each node's own capacitance and conductance to ground (discharge resistors, parasitics)  bridge, admittance matrix (row sums)
+ref_node_ff, ref_node_us                      As above, ref                                                                            bridge, admittance matrix (row sums)
+out_node_ff, out_node_us                      As above, outp                                                                           bridge, admittance matrix (row sums)
+outn_self_ff, outn_self_us                    outn's load from the dummy arms, drive at rest                                           bridge, admittance matrix
+wiring_sense_ff, wiring_ref_ff                The bank's wiring on sense and ref                                                       bank_wiring
+wiring_out_ff                                 Wire load on outp and outn                                                               the top cell's wire loads
+bank_fixed_ff, bank_lossy_ff, bank_tau_ps     Bank at code 0, lossless and series-RC parts                                             trim bank, AC at 0.1 to 10 GHz, fitted
+step_fixed_ff, step_lossy_ff, step_tau_ps     Change per code                                                                          codes 0 and 63, same fit
+half_fixed_ff, half_lossy_ff, half_tau_ps     Change when round rises                                                                  round 0 and 1 at code 0, same fit
+floor_fixed_ff, floor_lossy_ff, floor_tau_ps  Floor replica on the sense arm                                                           same deck, floor pin
+mixer_us, mixer_ff, mixer_tau_ps              Mixer input branch: conductance with a lag, beside a capacitance                         mixer with its summing nodes held, LO held, 0.1 to 10 GHz
+summing_us, summing_ff                        Summing nodes' common mode, both together                                                mixer and IF amplifier with both ports driven together, less the two branches, to 1 GHz
+if_transimpedance_ohm, if_f0_mhz, if_q        IF amplifier transimpedance and its pole pair                                            bridge, mixer, IF amplifier, comparator and ADC load, LO held, 1 to 45 MHz, fitted
+lowpass_mhz, lowpass_gain                     Comparator input low-pass corner and DC gain                                             same deck, comparator's filtered input
+drive_delay_ps, drive_edge_ps, drive_swing_v  Drive buffer delay, edge (20 to 80 % over 0.6) and swing                                 drive buffer into the bridge, transient at 1 GHz
+lo_delay_ps                                   LO buffer delay                                                                          LO buffer into the mixer, same transient
+range                                         Range the file stands for                                                                the bench's range
+============================================  =======================================================================================  =======================================================================================
 
 Benches
 -------
@@ -172,8 +160,9 @@ Benches
 0.1 GHz drive, at the code that balances mid-scale (24 in range 0, 35 in range
 1) with round high. A sensor at air gets a third of the air-to-full-scale step
 three times through bench switches, so one transient gives four sensor values,
-each in its own 200 ns window after 60 ns of settling. 0.1 GHz is the search's
-drive and the cheapest transient, about 3.5 CPU minutes a run. The model runs
+each in its own 200 ns window after 60 ns of settling and 10 ns before the next
+switch. 0.1 GHz is the search's drive and the cheapest transient, 3.2 to 4.0
+CPU minutes a run with the characterisation. The model runs
 the same clocks and staircase. Both IF fundamentals are projected on the
 transistors' change over the sweep, and ``if_error_pct`` is the largest
 difference divided by the largest in-phase amplitude of the transistors.
@@ -186,7 +175,12 @@ calibration, since any linear network read through one admittance gives
 (a + bY)/(1 + cY). A Debye fit through the fifteen permittivities gives eps_s,
 eps_inf and tau, and ``param_error_pct`` is the largest of their relative
 errors. The material is the architecture's ethanol-like one (eps_s 25.07,
-eps_inf 4.26, tau 143.3 ps).
+eps_inf 4.26, tau 143.3 ps). The model is linear in the sensor's admittance
+and noiseless, so three standards calibrate it exactly and the fit returns the
+material to numerical precision. What the bench shows is that the model's
+harmonics, phases and bank loss are consistent over 0.1 to 10 GHz, and that
+the method works. It says nothing yet about the instrument's accuracy with
+noise, offset or a drifting calibration.
 
 ``model_ifamp`` characterises and prints the model's IF gain (transimpedance
 times the mixer's conductance) at 5, 15 and 25 MHz, and the droop of 15 and
@@ -197,7 +191,50 @@ between -0.4 dB (a rise that the third-harmonic ratio's -9 dB bound leaves at
 Results
 -------
 
-RESULTS_TABLE
+The model bench at every corner and range, each a single
+``signoff sim signoff/bilharm.toml model --corner C --at range=R`` on commit
+ab031dd. The transistor side is the schematic with the bridge and mixer
+extracted. Amplitudes are the in-phase IF fundamental at the first and last
+sensor values, transistors and model.
+
+=========  =====  ==================  ==================  ==============  ==========
+Corner     Range  Air (mV), T / M     Full (mV), T / M    if_error_pct    CPU (min)
+=========  =====  ==================  ==================  ==============  ==========
+tt         0      -8.53 / -8.65       10.12 / 10.11       1.10            3.8
+tt         1      -35.15 / -35.22     9.19 / 9.27         0.23            4.0
+ss_cold    0      -9.77 / -9.66       7.26 / 7.23         1.16            4.4
+ss_cold    1      -37.31 / -37.01     3.81 / 3.81         0.82            4.3
+ss_hot     0      -12.64 / -12.80     9.70 / 9.77         1.28            3.3
+ss_hot     1      -48.74 / -49.14     5.22 / 5.39         0.82            3.2
+ff_cold    0      -5.10 / -5.19       9.65 / 9.58         0.87            3.2
+ff_cold    1      -23.22 / -23.12     11.13 / 11.10       0.41            3.3
+=========  =====  ==================  ==================  ==============  ==========
+
+``debye`` at tt (``signoff sim signoff/bilharm.toml debye --corner tt``,
+model only) recovered eps_s 25.070, eps_inf 4.260 and tau 143.30 ps, a
+param_error_pct of 5e-5 %.
+
+``model_ifamp`` at each corner (model from the schematic amplifier), on
+commit 313a792:
+
+=========  =========  ==========  ==========  ==========  ==========
+Corner     5 MHz      15 MHz      25 MHz      Droop 15    Droop 25
+=========  =========  ==========  ==========  ==========  ==========
+tt         22.95 dB   22.99 dB    23.06 dB    -0.04 dB    -0.11 dB
+ss_cold    22.46 dB   22.53 dB    22.63 dB    -0.06 dB    -0.17 dB
+ss_hot     22.77 dB   22.72 dB    22.57 dB    0.05 dB     0.19 dB
+ff_cold    22.96 dB   23.01 dB    23.11 dB    -0.05 dB    -0.15 dB
+=========  =========  ==========  ==========  ==========  ==========
+
+The transimpedance rises slightly to 25 MHz at three corners (a pole pair with
+Q about 0.8), so the design has no droop to speak of, where the architecture
+budgeted about 1 dB. ifamp_stab's voltage gain from the bridge output droops
+instead, because the mixer's input impedance seen from there rises with
+frequency. With the planted fault (feedback capacitors ten times too large)
+the same bench at tt read 21.98, 17.85 and 14.36 dB, a droop of 4.13 dB at
+15 MHz, and the ifamp_droop row failed, while the model bench at tt in range 0
+still read 0.89 %, because the model follows the amplifier as patched. Both
+runs were made on a patched copy of the tree.
 
 What it leaves out
 ------------------

@@ -59,7 +59,10 @@ other cells are schematics. Noise figures are estimates from .noise.
 | Comparator input at balance | at most 0.1 fF | 0.82 fF (0.88 fF with the LO shifted) | ff_cold, range 1 | schematic and extraction | missed, pending |
 | Decision noise, rms (estimate) | at most 0.05 and 0.13 fF | 1.09 and 1.57 fF | ff_cold | schematic and extraction | missed, pending |
 | Decision offset, 3 sigma of 30 samples | at most 0.15 and 0.4 fF | 75 and 101 fF | ss_cold | schematic and extraction | missed, pending |
-| Model against transistors, Debye fit, logic bench, flow | | | | | not built, pending |
+| Model's in-phase IF against the transistors, 0.1 GHz drive | at most 5 % | 1.28 % | ss_hot, range 0 | model against schematic and extraction | met |
+| Debye parameters recovered through the model (stretch, tt) | at most 5 % | 0.00005 % | tt | model | met |
+| IF gain at 5 over 15 MHz, through the model | -0.4 to 1.5 dB | -0.06 to 0.05 dB | ss_cold, ss_hot | model from the schematic amplifier | met |
+| Logic bench, flow | | | | | not built, pending |
 
 "Schematic and extraction" means the bridge and the mixer extracted and the
 other cells schematic, with the trim bank merged as described above. The
@@ -67,6 +70,12 @@ whole run took 53 minutes on 8 cores (372 CPU minutes) and ended SIGNOFF
 OPEN: every row that missed stands in signoff/pending with its reason, the
 drawn cells and the crossed corners each ended SIGNOFF PASS, and the three
 planted faults of the front end and the bridge's layout fault were caught.
+
+The model's three rows come from single-bench runs (`signoff sim
+signoff/bilharm.toml model --corner C --at range=R`, and likewise debye and
+model_ifamp) on commits 313a792 (model_ifamp) and ab031dd (model, debye), not
+from the whole run above. doc/model.rst describes the model, its
+characterisation and these benches.
 
 The rows on the reach, the half step, the strobe, the conductance shift, the
 comparator's zero, the decision's noise and offset, and the stray tone are the
@@ -134,7 +143,8 @@ The project needs signoff (the sign-off command installed on this machine,
 with the IHP SG13G2 kit under $PDK_ROOT, KLayout with the kit's PCells, Icarus
 Verilog 13, and Python 3 with numpy, scipy, pytest and matplotlib (.ci/run and
 the Makefile install the Python packages from PyPI). The measurement code in
-bilharm/ uses numpy alone, and matplotlib draws the demo's plot. Each coherent
+bilharm/ uses numpy and, for the Debye fit, scipy. model/characterise.py fits
+its block simulations with scipy, and matplotlib draws the demo's plot. Each coherent
 200 ns spectrum line is the exact Fourier integral of the straight lines
 between the simulator's time points, which equals the FFT bin of that
 waveform, and the sharp edges of the switched waveforms alias nothing.
