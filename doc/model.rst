@@ -126,7 +126,9 @@ short ngspice decks, through signoff's header and netlist (the drawn bridge
 and mixer as extracted, the other cells as schematics), so no figure is typed
 in. The committed files under ``model/params/`` were made by the ``model``
 bench and say so on their first line. The ``model`` bench never reads them: it
-characterises again in its own run folder.
+characterises again in its own run folder. The third line of a file gives
+each fit's worst error, in fF for the bank's four fits and as a share of the
+response for the IF amplifier, the mixer and the summing nodes.
 
 ============================================  =======================================================================================  =======================================================================================
 Name                                          Meaning                                                                                  Block simulation
@@ -246,7 +248,9 @@ What it leaves out
 - The bank's DNL: the step is taken as the average of codes 0 to 63.
 - Nonlinearity: clipping of the IF amplifier beyond its linear swing, and the
   junction capacitances' change with the arm nodes' swing.
-- The summing nodes' impedance away from the IF, and the LO edges' effect on
-  conversion, which make the model read about 2 % below the transistors.
+- The summing nodes' differential impedance away from the IF, and the LO
+  edges' effect on conversion. The model is within 1.3 % of the transistors
+  at a 0.1 GHz drive, and its agreement at higher drive frequencies has not
+  been run against the transistors.
 - The StrongARM's decision time and metastability: comp follows the strobe's
   edge at once.
