@@ -13,7 +13,9 @@ How it works
 The model keeps no waveform of the carrier. At every edge of ``drv_clk`` and
 at every rising edge of ``strobe`` it takes the phase of the drive and of the
 LO from their last rising edges (less the buffers' delays), and builds the IF
-from the odd drive harmonics n = 1 to 9 as phasors.
+from the odd drive harmonics n = 1 to 9 as phasors. The phasors are solved
+again only when the code, round, the sensor or a clock period changes, so a
+search of 1.7 us at 0.1 GHz takes about 0.2 s in Icarus.
 
 **Drive.** DP is a square wave of the buffer's swing V with edges of t_e, and
 DN is its inverse, so harmonic n of DP is
@@ -83,8 +85,8 @@ so ``if_diff`` = sum over n of Re(Z_T(n f_IF) I_IF,n exp(j n psi)), with psi
 the LO phase less the drive phase.
 
 **Comparator.** ``comp_in`` is ifn - ifp through the first-order input
-low-pass, stepped in time between updates with the input taken as straight
-between them, so settling after a code change is modelled. On a rising edge
+low-pass, stepped in time between updates with the input taken at its mean
+over the interval, so settling after a code change is modelled. On a rising edge
 of ``strobe``, ``comp`` becomes 1 when comp_in + offset_v + noise is above
 zero, which is the transistor comparator's sense: 1 while the sensor exceeds
 the reference, so balance_search keeps the bit.

@@ -10,6 +10,7 @@ in-phase IF fundamentals (along the transistors' change over the sweep), divided
 the largest in-phase amplitude of the transistors over the sweep.
 """
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -25,14 +26,15 @@ from model.characterise import SimulationError, environment  # noqa: E402
 SENSOR = {0: (29.37, 0.633), 1: (77.97, 2.025)}
 CODE = {0: 24, 1: 35}
 ROUNDING = 1
-FDRIVE = 1e8
+# 0.1 GHz unless a record run asks for another drive (--at fdrive=...)
+FDRIVE = float(os.environ.get("SIGNOFF_FDRIVE", 1e8))
 BEAT = 5e6
 LO_DELAY = 0.1e-9
 WINDOW = 200e-9
 SETTLE = 60e-9
 GAP = 10e-9
 PARTS = 3
-STEP = 0.1e-9
+STEP = min(0.1e-9, 1 / (25 * FDRIVE))
 
 
 def staircase(sensor_range):

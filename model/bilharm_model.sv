@@ -55,6 +55,11 @@ module bilharm_model (
   real value[COUNT];
   bit loaded = 0;
 
+  // The harmonics are solved again only when what they depend on changes, so a
+  // long search costs little between code changes.
+  real solved[8];
+  bit solved_valid = 0;
+
   function automatic int index_of(input string name);
     for (int i = 0; i < COUNT; i++) if (names[i] == name) return i;
     return -1;
@@ -94,6 +99,7 @@ module bilharm_model (
     for (i = 0; i < COUNT; i++)
       if (!seen[i]) $fatal(1, "bilharm_model: %s lacks parameter %s", path, names[i]);
     loaded = 1;
+    solved_valid = 0;
   endtask
 
   initial begin
@@ -281,16 +287,36 @@ module bilharm_model (
     end
   endtask
 
+  function automatic bit moved(input real was, input real now);
+    return $abs(now - was) > 1e-6 * $abs(was) + 1e-12;
+  endfunction
+
   task automatic update();
     realtime now;
-    real drive_phase, lo_phase, beat, target, decay, sample;
+    real drive_phase, lo_phase, beat, target, decay;
+    real inputs[8];
+    bit changed;
     now = $realtime;
     if (!loaded || drive_period <= 0 || lo_period <= 0) return;
     if (range !== 1'bx && range !== 1'bz && range != (p("range") > 0.5))
       $fatal(1, "bilharm_model: range is %b but the parameters are for range %0d", range, int'(p("range")));
     if (!$isunknown(t)) last_code = t;
     if (!$isunknown(round)) last_half = round;
-    harmonics();
+    inputs[0] = last_code;
+    inputs[1] = last_half;
+    inputs[2] = sensor_ff;
+    inputs[3] = sensor_us;
+    inputs[4] = debye_ff;
+    inputs[5] = debye_tau_ps;
+    inputs[6] = drive_period;
+    inputs[7] = lo_period;
+    changed = !solved_valid;
+    for (int i = 0; i < 8; i++) changed |= moved(solved[i], inputs[i]);
+    if (changed) begin
+      harmonics();
+      for (int i = 0; i < 8; i++) solved[i] = inputs[i];
+      solved_valid = 1;
+    end
 
     drive_phase = 2.0 * PI * (now - drive_rise - p("drive_delay_ps") * 1e-3) / drive_period;
     lo_phase = 2.0 * PI * (now - lo_rise - p("lo_delay_ps") * 1e-3) / lo_period;
