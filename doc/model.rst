@@ -197,7 +197,9 @@ Results
 
 The model bench at every corner and range, each a single
 ``signoff sim signoff/bilharm.toml model --corner C --at range=R`` on commit
-ab031dd. The transistor side is the schematic with the bridge and mixer
+ab031dd. The model's caching of its harmonics came after (bf15eb3) and changes
+none of these figures: tt in range 0 read 1.097 % again there, and the model
+rerun alone against the other seven transistor runs gave the same figures. The transistor side is the schematic with the bridge and mixer
 extracted. Amplitudes are the in-phase IF fundamental at the first and last
 sensor values, transistors and model.
 
@@ -215,11 +217,11 @@ ff_cold    1      -23.22 / -23.12     11.13 / 11.10       0.41            3.3
 =========  =====  ==================  ==================  ==============  ==========
 
 ``debye`` at tt (``signoff sim signoff/bilharm.toml debye --corner tt``,
-model only) recovered eps_s 25.070, eps_inf 4.260 and tau 143.30 ps, a
-param_error_pct of 5e-5 %.
+model only, bf15eb3) recovered eps_s 25.070, eps_inf 4.260 and tau
+143.30 ps, a param_error_pct of 9e-5 %.
 
 ``model_ifamp`` at each corner (model from the schematic amplifier), on
-commit 313a792:
+commits 313a792 and bf15eb3 alike:
 
 =========  =========  ==========  ==========  ==========  ==========
 Corner     5 MHz      15 MHz      25 MHz      Droop 15    Droop 25

@@ -60,7 +60,7 @@ other cells are schematics. Noise figures are estimates from .noise.
 | Decision noise, rms (estimate) | at most 0.05 and 0.13 fF | 1.09 and 1.57 fF | ff_cold | schematic and extraction | missed, pending |
 | Decision offset, 3 sigma of 30 samples | at most 0.15 and 0.4 fF | 75 and 101 fF | ss_cold | schematic and extraction | missed, pending |
 | Model's in-phase IF against the transistors, 0.1 GHz drive | at most 5 % | 1.28 % | ss_hot, range 0 | model against schematic and extraction | met |
-| Debye parameters recovered through the model (stretch, tt) | at most 5 % | 0.00005 % | tt | model | met |
+| Debye parameters recovered through the model (stretch, tt) | at most 5 % | 0.00009 % | tt | model | met |
 | IF gain at 5 over 15 MHz, through the model | -0.4 to 1.5 dB | -0.06 to 0.05 dB | ss_cold, ss_hot | model from the schematic amplifier | met |
 | Logic bench, flow | | | | | not built, pending |
 
@@ -73,8 +73,8 @@ planted faults of the front end and the bridge's layout fault were caught.
 
 The model's three rows come from single-bench runs (`signoff sim
 signoff/bilharm.toml model --corner C --at range=R`, and likewise debye and
-model_ifamp) on commits 313a792 (model_ifamp) and ab031dd (model, debye), not
-from the whole run above. doc/model.rst describes the model, its
+model_ifamp) on commits ab031dd (model) and bf15eb3 (debye, model_ifamp),
+not from the whole run above. doc/model.rst describes the model, its
 characterisation and these benches.
 
 The rows on the reach, the half step, the strobe, the conductance shift, the
