@@ -13,7 +13,7 @@ KLAYOUT ?= klayout
 JOBS ?= $(shell nproc)
 CROSSED := sf_cold fs_cold ff_hot_low ss_cold_high ss_bcs ff_wcs
 
-.PHONY: all rtl layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch clean
+.PHONY: all rtl layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch model-1ghz clean
 
 all: rtl
 
@@ -77,6 +77,11 @@ search-mismatch: rtl lumped python-packages
 	$(SIGNOFF) sim records/search_mismatch.toml search --corner ss_cold --at range=0,1 --samples 10 -j $(JOBS) \
 	  2>&1 | tee build/records/search_mismatch.log
 	$(PYTHON) -m bilharm.record build/signoff/search_mismatch.sim.search/spec/search | tee build/records/search_mismatch.rst
+
+# the model against the transistors at a 1 GHz drive, tt, range 1, a record outside CI
+model-1ghz: rtl layout lumped python-packages
+	mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at range=1 --at fdrive=1e9 2>&1 | tee build/records/model_1ghz.log
 
 clean:
 	rm -rf build

@@ -905,3 +905,17 @@ whole allowance. Four values (thirds of the step), 60 ns of settling and a
 0.1 ns step take 3.3 to 3.6 minutes, and moved the transistors' in-phase IF
 by 0.2 % at most (8.535 against 8.521 mV at air, 10.118 against 10.097 mV at
 full scale).
+
+**Model 9 % high at a 1 GHz drive (record, open).** The agreement row is
+judged at 0.1 GHz. A record run at 1 GHz, tt, range 1 (``make model-1ghz``,
+17 CPU minutes, on bf15eb3) read an in-phase error of 9.3 %: the model's IF
+is 8 to 10 % larger at every sensor value (-185.5 against -169.8 mV at air,
+47.5 against 43.7 mV at full scale), its phase within 3 to 5 deg, and its
+balance point within 0.2 fF (201.3 against 201.1 fF). The bridge and the
+bank's loss therefore hold at 1 GHz, and the excess is in the conversion. The
+likely cause is the impedance that the summing nodes show the commutated
+current (about 70 ohm at the IF from the amplifier's finite loop gain, and the
+input pair's capacitance near twice the drive frequency), which matters once
+the bridge's own output impedance falls toward the mixer's 0.86 kohm. It is
+not characterised yet, so the model is not to be used above 0.1 GHz for
+absolute IF amplitudes. The Debye fit is calibrated and does not depend on it.

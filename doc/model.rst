@@ -254,7 +254,8 @@ What it leaves out
   junction capacitances' change with the arm nodes' swing.
 - The summing nodes' differential impedance away from the IF, and the LO
   edges' effect on conversion. The model is within 1.3 % of the transistors
-  at a 0.1 GHz drive, and its agreement at higher drive frequencies has not
-  been run against the transistors.
+  at a 0.1 GHz drive. At 1 GHz (tt, range 1, ``make model-1ghz``, a record
+  outside CI) it read 9.3 % high in amplitude, with its balance point right,
+  so its absolute IF amplitude holds at 0.1 GHz only (doc/design_notes.rst).
 - The StrongARM's decision time and metastability: comp follows the strobe's
   edge at once.
