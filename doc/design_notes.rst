@@ -912,10 +912,13 @@ judged at 0.1 GHz. A record run at 1 GHz, tt, range 1 (``make model-1ghz``,
 is 8 to 10 % larger at every sensor value (-185.5 against -169.8 mV at air,
 47.5 against 43.7 mV at full scale), its phase within 3 to 5 deg, and its
 balance point within 0.2 fF (201.3 against 201.1 fF). The bridge and the
-bank's loss therefore hold at 1 GHz, and the excess is in the conversion. The
-likely cause is the impedance that the summing nodes show the commutated
-current (about 70 ohm at the IF from the amplifier's finite loop gain, and the
-input pair's capacitance near twice the drive frequency), which matters once
-the bridge's own output impedance falls toward the mixer's 0.86 kohm. It is
-not characterised yet, so the model is not to be used above 0.1 GHz for
-absolute IF amplitudes. The Debye fit is calibrated and does not depend on it.
+bank's loss therefore hold at 1 GHz, and the excess is in the conversion. One
+candidate is the differential impedance that the summing nodes show the
+commutated current, which the model takes as zero. A scratch AC probe at tt
+(LO held, bridge and mixer at the inputs) gave about 81 + j50 ohm at 5 MHz and
+43 - j55 ohm at 1 GHz. Weighted over the mixing products, it would take about
+6 % off the current at 1 GHz, where the bridge's output impedance falls toward
+the mixer's 0.86 kohm, but also about 2 % at 0.1 GHz, which the runs there do
+not show. The cause is not settled, so the model is not to be used above
+0.1 GHz for absolute IF amplitudes. The Debye fit is calibrated by its
+standards and does not depend on it.
