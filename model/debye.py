@@ -37,7 +37,7 @@ HARMONICS = [1, 3, 5]
 STANDARD_EPS = [1.0, 40.0, 80.0]
 # Each slot is a whole number of drive periods at every frequency, so the model's
 # samples fall alike in every window.
-LEAD = 20e-9
+SETTLE = 20e-9
 
 
 def readings(folder, parameters, fdrive):
@@ -45,7 +45,7 @@ def readings(folder, parameters, fdrive):
     c0, k = SENSOR[SENSOR_RANGE]
     sensors = [(c0 + k * eps, 0.0, 0.0) for eps in STANDARD_EPS]
     sensors.append((c0 + k * EPS_INF, k * (EPS_S - EPS_INF), TAU * 1e12))
-    starts = [index * (LEAD + WINDOW + GAP) for index in range(len(sensors))]
+    starts = [index * (SETTLE + WINDOW + GAP) for index in range(len(sensors))]
     schedule = [f"{start * 1e9:.6f} {capacitance:.6f} 0 {branch:.6f} {tau:.6f}"
                 for start, (capacitance, branch, tau) in zip(starts, sensors)]
     folder = Path(folder) / f"debye_{fdrive:g}"
@@ -55,9 +55,9 @@ def readings(folder, parameters, fdrive):
         "drive_period_ns": 1e9 / fdrive, "lo_period_ns": 1e9 / (fdrive + BEAT), "lo_delay_ns": 0.1,
         "code": CODE[SENSOR_RANGE], "round": ROUNDING, "range": SENSOR_RANGE,
         "schedule": folder / "model_schedule.txt", "trace": folder / "model_trace.txt",
-        "stop_ns": (starts[-1] + LEAD + WINDOW) * 1e9 + 10})
+        "stop_ns": (starts[-1] + SETTLE + WINDOW) * 1e9 + 10})
     time, intermediate, _ = read_trace(folder / "model_trace.txt")
-    return {n: [measure.phasor(time, intermediate, n * BEAT, start + LEAD, WINDOW) for start in starts]
+    return {n: [measure.phasor(time, intermediate, n * BEAT, start + SETTLE, WINDOW) for start in starts]
             for n in HARMONICS}
 
 
