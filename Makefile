@@ -20,7 +20,7 @@ KLAYOUT ?= klayout
 JOBS ?= $(shell nproc)
 CROSSED := sf_cold fs_cold ff_hot_low ss_cold_high ss_bcs ff_wcs
 
-.PHONY: all rtl sar-tb sar-flow layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch search-sweeps noise-search clean
+.PHONY: all rtl sar-tb sar-flow layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch model-1ghz search-sweeps noise-search clean
 
 all: rtl
 
@@ -96,8 +96,10 @@ search-mismatch: rtl lumped python-packages
 	  2>&1 | tee build/records/search_mismatch.log
 	$(PYTHON) -m bilharm.record build/signoff/search_mismatch.sim.search/spec/search | tee build/records/search_mismatch.rst
 
-clean:
-	rm -rf build
+# the model against the transistors at a 1 GHz drive, tt, range 1, a record outside CI
+model-1ghz: rtl layout lumped python-packages
+	mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at range=1 --at fdrive=1e9 2>&1 | tee build/records/model_1ghz.log
 
 # model-level search records, outside CI: the search on the model at each corner's parameters
 # (make -j search-sweeps runs the corners side by side)
@@ -149,3 +151,6 @@ noise-search: $(NOISE_RECORDS) python-packages
 	  echo "Inputs, from $(RUN)/spec/values.csv::"; echo; \
 	  for range in 0 1; do echo "    range $$range: $$(cat build/records/noise_inputs_r$$range.txt)"; done; echo; \
 	  $(PYTHON) -m bilharm.model_record noise $(NOISE_RECORDS); } > doc/records_noise.rst
+
+clean:
+	rm -rf build

@@ -907,3 +907,60 @@ later one.
 whole run took 7 minutes in Icarus. Each model now takes the clock only
 while the bench needs it, and the bench takes 2 to 3 minutes with the same
 result (956 checks, no failure).
+
+Real-number model
+-----------------
+
+**Model's IF phase 12 deg behind the transistors.** The first ``model`` runs
+read an in-phase error of 2.3 % at tt and 3.7 % at ss_cold in range 0, with
+the model's amplitude within 1 % of the transistors' but its phase 12 to 13
+deg behind. Run against the equations in Python, the model's own phasors were
+right and its trace was 9 deg late, half a drive period at the beat. The
+model's bench sampled ``if_diff`` on the drive edge, in the same time step as
+the model's update, and read the edge before. The model now triggers an event,
+``updated``, after each update and its bench samples on that. tt range 0 then
+read 0.51 %.
+
+**The mixer's load couples outp to outn.** A scratch run of the chain at
+ss_cold (range 0, air, code 24, 0.1 GHz drive) showed 1.74 mV at outp and
+0.97 mV at outn at the drive frequency, where the first model put 1.15 mV at
+outp and nothing at outn. The single-ended signal at outp sends half its
+current into the summing nodes' common mode, which carries 1.07 mV at the
+drive frequency because the loop does not hold it there (about 1.3 pF and
+250 uS). That voltage reaches outn through the other port, and the dummy arms
+load it. The characterisation now measures the common-mode admittance (both
+ports driven together, less the two input branches) and the dummy arms' load
+at outn, and the model solves the two ports with it. Its outp and outn then
+read 1.61 and 1.02 mV. Rerunning the model alone against the same transistor
+run at ss_cold, the in-phase error read 3.7 % at first, 3.4 % with this change
+and 2.3 % with the bench fix above as well.
+
+**Recovered permittivity was the conjugate.** The first ``debye`` run
+returned eps_s 15.0 and eps_inf 14.0 (229 % error). Each recovered point was
+the conjugate of the material's permittivity: with the LO above the drive the
+IF carries the conjugate of each harmonic's phasor, so the readings are
+conjugated before the three-standard calibration.
+
+**Agreement bench over its CPU time.** Five sensor values with 100 ns of
+settling and a 50 ps step took 6 CPU minutes at tt (``model``, range 0), the
+whole allowance. Four values (thirds of the step), 60 ns of settling and a
+0.1 ns step take 3.3 to 3.6 minutes, and moved the transistors' in-phase IF
+by 0.2 % at most (8.535 against 8.521 mV at air, 10.118 against 10.097 mV at
+full scale).
+
+**Model 9 % high at a 1 GHz drive (record, open).** The agreement row is
+judged at 0.1 GHz. A record run at 1 GHz, tt, range 1 (``make model-1ghz``,
+17 CPU minutes, on bf15eb3) read an in-phase error of 9.3 %: the model's IF
+is 8 to 10 % larger at every sensor value (-185.5 against -169.8 mV at air,
+47.5 against 43.7 mV at full scale), its phase within 3 to 5 deg, and its
+balance point within 0.2 fF (201.3 against 201.1 fF). The bridge and the
+bank's loss therefore hold at 1 GHz, and the excess is in the conversion. One
+candidate is the differential impedance that the summing nodes show the
+commutated current, which the model takes as zero. A scratch AC probe at tt
+(LO held, bridge and mixer at the inputs) gave about 81 + j50 ohm at 5 MHz and
+43 - j55 ohm at 1 GHz. Weighted over the mixing products, it would take about
+6 % off the current at 1 GHz, where the bridge's output impedance falls toward
+the mixer's 0.86 kohm, but also about 2 % at 0.1 GHz, which the runs there do
+not show. The cause is not settled, so the model is not to be used above
+0.1 GHz for absolute IF amplitudes. The Debye fit is calibrated by its
+standards and does not depend on it.
