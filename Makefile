@@ -144,6 +144,9 @@ build/records/noise_only_r%.txt: build/records/search_record.vvp model/params/tt
 	  > build/records/noise_only_r$*.log
 	mv $@.part $@
 
+# kept, because the record prints them
+.SECONDARY: build/records/noise_inputs_r0.txt build/records/noise_inputs_r1.txt
+
 NOISE_RECORDS := build/records/noise_r0.txt build/records/noise_r1.txt build/records/noise_only_r0.txt build/records/noise_only_r1.txt
 
 noise-search: $(NOISE_RECORDS) python-packages

@@ -1,0 +1,70 @@
+=======
+Records
+=======
+
+Runs too long for CI are make targets, and their results stand here, failures
+included. The two search records below run balance_search on the real-number
+model (model/bilharm_model.sv) in Icarus, with the parameter files in
+model/params/, which the ``model`` bench generated from block simulations at
+each corner. Each search starts from reset, runs at 100 MHz with the LO 5 MHz
+above, and strobes 9 half cycles after the beat, as the transistor search
+bench does. The final balance is then read the way that bench reads it: the
+model's comparator input at the strobe's beat phase, divided by the change
+that a known sensor step makes, gives the residual in fF, and the residual row
+takes it as a share of the range's air-to-full-scale span (50 fF in range 0,
+160 fF in range 1). The sensor is lossless here.
+
+Search sweeps
+-------------
+
+``make -j search-sweeps`` runs twelve cases at each of the four corners and in
+both ranges: air, full scale, 10 % of the span beyond each end of the range,
+two steps beyond each end of the bank, and 0.1 step either side of the
+boundaries at the carries 15 to 16, 31 to 32 and 47 to 48. A boundary is the
+sensor value that balances code k with round low, which the bench finds with
+a second model instance. A case passes when the search finishes with round
+high, at_limit low and the residual within 4 %. Beyond the bank's ends, at_limit
+must rise with the code at 0 or 63, and at a boundary the code must land on
+the side the sensor is on.
+
+Run on the model at commit 0d81a77 (parameter files of the ``model`` bench
+runs on ab031dd), all 96 cases pass. The largest residual inside the bank is
+1.90 % (ss_cold, range 0, 10 % below air). In range 0 the bank reaches far
+below air (code 0 balances near 2 fF at tt), so the case two steps below the
+bank's bottom has a negative sensor capacitance. It checks the logic's
+at_limit only, and no sensor can reach it.
+
+.. include:: records_sweeps.rst
+
+Search with offset and noise
+----------------------------
+
+``make noise-search RUN=<whole run>/bilharm`` spreads 500 sensor values evenly
+from air to full scale in each range at tt. Each search is a chip of its own,
+with a comparator offset drawn from the offset row's sigma (its 3-sigma figure
+over three, from the 30 samples at ss_cold), and every decision has Gaussian
+noise of the decision-noise row's rms at tt added at the latch. Both figures
+are in fF and are referred to the model's comparator input through the slope
+of the first search. The offsets come from xorshift32 and Box-Muller with a
+fixed seed, because Icarus's ``$dist_normal`` gives strongly correlated
+successive draws from one seed. The same 500 values then run with the noise
+alone.
+
+The inputs came from the whole run of 18b770e (24.97 and 33.63 fF offset
+sigma, 1.05 and 1.40 fF rms noise), and the record ran on the model at commit
+0d81a77. With the offsets, which no cancellation removes yet, only 36 of 500
+searches in range 0 and 68 of 500 in range 1 end within 4 %. With the noise
+alone, 459 of 500 in range 0 and all 500 in range 1 end within 4 %, and the
+worst are 7.3 % and 4.0 %. These are the costs that the pending offset and
+decision-noise rows stand for (doc/decision_path.rst).
+
+.. include:: records_noise.rst
+
+Earlier records
+---------------
+
+``make crossed`` (each block's shortest bench at six crossed corners) and
+``make search-mismatch`` (the whole transistor search on 10 mismatch samples a
+range at ss_cold) are recorded in doc/design_notes.rst. ``make model-1ghz``
+compares the model with the transistors at a 1 GHz drive, and doc/model.rst
+gives its result.

@@ -135,10 +135,12 @@ everything that failed is listed in signoff/pending, which names what is not
 built or not met yet, with the reason. `make demo` takes about 7 minutes.
 
 Records too long for CI are make targets, and their results stand in
-doc/design_notes.rst:
+doc/records.rst:
 
     make crossed            # each block's shortest bench at six crossed corners
     make search-mismatch    # the whole search on 10 mismatch samples a range at ss_cold
+    make -j search-sweeps   # the search on the model at each corner: ends, beyond them, carries
+    make noise-search RUN=build/signoff/bilharm   # 1,000 searches on the model with offset and noise
 
 ## Tools
 
