@@ -141,6 +141,7 @@ doc/records.rst:
     make search-mismatch    # the whole search on 10 mismatch samples a range at ss_cold
     make -j search-sweeps   # the search on the model at each corner: ends, beyond them, carries
     make noise-search RUN=build/signoff/bilharm   # 1,000 searches on the model with offset and noise
+    make model-1ghz         # the model against the transistors at a 1 GHz drive, tt, range 1
 
 ## Tools
 
