@@ -13,7 +13,7 @@ KLAYOUT ?= klayout
 JOBS ?= $(shell nproc)
 CROSSED := sf_cold fs_cold ff_hot_low ss_cold_high ss_bcs ff_wcs
 
-.PHONY: all rtl layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch clean
+.PHONY: all rtl layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch datasheet clean
 
 all: rtl
 
@@ -77,6 +77,18 @@ search-mismatch: rtl lumped python-packages
 	$(SIGNOFF) sim records/search_mismatch.toml search --corner ss_cold --at range=0,1 --samples 10 -j $(JOBS) \
 	  2>&1 | tee build/records/search_mismatch.log
 	$(PYTHON) -m bilharm.record build/signoff/search_mismatch.sim.search/spec/search | tee build/records/search_mismatch.rst
+
+# datasheet tables and plots from a whole run, with a schematic run (signoff sim
+# --schematic) beside it when SCHEMATIC names its folder. A run outside its own
+# commit's checkout needs that commit named, as does every schematic run.
+RUN ?= build/signoff
+SCHEMATIC ?=
+RUN_COMMIT ?=
+SCHEMATIC_COMMIT ?=
+
+datasheet: python-packages
+	$(PYTHON) -m bilharm.datasheet $(RUN) $(SCHEMATIC) --out doc \
+	  $(if $(RUN_COMMIT),--commit $(RUN_COMMIT)) $(if $(SCHEMATIC_COMMIT),--schematic-commit $(SCHEMATIC_COMMIT))
 
 clean:
 	rm -rf build

@@ -76,6 +76,12 @@ mismatch: doc/decision_path.rst gives the budget, and the three plans that were
 reviewed and not built. signoff/pending lists every row and part still open,
 with its reason.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins and the
+operating conditions, every row with its least, typical and greatest figure
+over the corners, and the plots. `make datasheet` remakes its tables and plots
+from the whole run in build/signoff (RUN=), with a schematic run beside it
+where SCHEMATIC= names one.
+
 ## Blocks
 
 | Cell | Ports | What it does |
