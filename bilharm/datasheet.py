@@ -67,20 +67,22 @@ class Row:
 
 # configuration
 
-def read_config(path):
-    """Corners, benches and rows of a configuration, with its included files."""
+def read_config(path, root="."):
+    """Corners, benches, rows and cells of a configuration, with its included files, whose
+    paths are relative to the project's root."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such configuration")
     with path.open("rb") as handle:
         config = tomllib.load(handle)
-    merged = {"corner": [], "bench": [], "spec": []}
+    merged = {"corner": [], "bench": [], "spec": [], "cells": []}
     includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        for key, items in read_config(include).items():
+        for key, items in read_config(Path(root) / include, root).items():
             merged[key] += items
-    for key in merged:
+    for key in ("corner", "bench", "spec"):
         merged[key] += config.get(key, [])
+    merged["cells"] += config.get("library", {}).get("cells", [])
     return merged
 
 
@@ -115,7 +117,8 @@ def pending_reason(pending, config_name, row):
 # run folders
 
 def parse_where(text):
-    """Corner, parameters and statistic of a values.csv 'where' field, e.g. 'tt fdrive=2e9 range=0, sigma of 30 samples'."""
+    """Corner, parameters and statistic of a values.csv 'where' field,
+    e.g. 'ss_cold range=1, sigma of 30 samples'."""
     place, _, statistic = text.partition(",")
     words = place.split()
     if not words:
@@ -175,8 +178,8 @@ def read_statuses(folder):
     return found
 
 
-def bench_source(folder, bench, benches):
-    """Which netlists a bench simulated, from the cells file of its first run."""
+def bench_source(folder, bench, benches, cells):
+    """Which of the design's cells a bench simulated extracted, from the cells file of its first run."""
     if "command" in benches.get(bench, {}):
         return COMMAND_SOURCES.get(bench, "command")
     runs = sorted(Path(folder, "spec", bench).glob("*/cells.spice"))
@@ -184,6 +187,7 @@ def bench_source(folder, bench, benches):
         return "not run"
     extracted = [line[2:].split(",")[0] for line in runs[0].read_text().splitlines()
                  if line.startswith("* ") and line.rstrip().endswith("extracted by Magic")]
+    extracted = [cell for cell in extracted if cell in cells]
     return f"extracted {' and '.join(extracted)}" if extracted else "schematic"
 
 
@@ -220,7 +224,7 @@ def mark(row, pending_key):
     elif status.startswith("met"):
         text = "pass"
     elif status.startswith("missed"):
-        text = "open" if pending_key else "fail"
+        text = "missed" if row.stretch else "open" if pending_key else "fail"
     elif status == "":
         raise MeasurementError(f"{row.name}: values.csv holds values but the run's table has no such row")
     else:
@@ -252,9 +256,9 @@ def check_report(folder, rows):
     return report.get("verdict"), checks
 
 
-def read_run(folder, config_path, pending, config_name):
+def read_run(folder, config_path, pending, config_name, root="."):
     """Rows of one configuration's run, each with its values, signoff's status and its pending key."""
-    config = read_config(config_path)
+    config = read_config(config_path, root)
     benches = {bench["name"]: bench for bench in config["bench"]}
     values = read_values(folder)
     statuses = read_statuses(folder)
@@ -284,7 +288,7 @@ def read_run(folder, config_path, pending, config_name):
             "typ": typ,
             "max": greatest,
             "conditions": conditions(row.values, config["corner"]),
-            "source": bench_source(folder, row.bench, benches) if row.values else "",
+            "source": bench_source(folder, row.bench, benches, config["cells"]) if row.values else "",
             "mark": mark(row, key),
             "pending": key,
         })
@@ -365,7 +369,7 @@ def unmet_lines(entries):
     lines = []
     for entry in entries:
         row = entry["row"]
-        if entry["mark"].startswith(("open", "fail")):
+        if entry["mark"].startswith(("open", "fail", "missed")):
             key = f", reason in signoff/pending under ``{entry['pending']}``" if entry["pending"] else ", not pending"
             lines.append(f"- ``{row.name}``: {row.worst} {row.unit} against {row.limit} {row.unit} "
                          f"({row.where.replace('=', ' ')}){key}.".replace("  ", " "))
@@ -475,23 +479,43 @@ def save(figure, path):
     return Path(path)
 
 
-def plot_conversion(folder, corners, spec_rows, path):
-    """cg1, h3 and h5 ratios against drive frequency, each corner and range, from the conv runs' post logs."""
-    plt = pyplot()
-    figure, axes = plt.subplots(1, 3, figsize=(9, 3.2))
-    figures = (("cg1_db", "cg_fund", "Fundamental conversion gain (dB)"),
-               ("h3_ratio_db", "h3_ratio", "Third to fundamental (dB)"),
-               ("h5_ratio_db", "h5_ratio", "Fifth to fundamental (dB)"))
+CONVERSION_FIGURES = (("cg1_db", "cg_fund", "Fundamental conversion gain (dB)"),
+                      ("h3_ratio_db", "h3_ratio", "Third to fundamental (dB)"),
+                      ("h5_ratio_db", "h5_ratio", "Fifth to fundamental (dB)"))
+
+
+def conversion_points(folder, corners):
+    """Mean of each conv run's windows, by corner, range and figure, as (fdrive, value) pairs."""
     points = {}
     for run, corner, point in bench_runs(folder, "conv", corners):
-        for name, _, _ in figures:
+        if not (run / "post.log").is_file():
+            continue
+        for name, _, _ in CONVERSION_FIGURES:
             values = printed(run / "post.log", name)
             if not values:
                 raise MeasurementError(f"{run}: no {name} in post.log")
             points.setdefault((corner, point["range"], name), []).append((point["fdrive"], float(np.mean(values))))
+    return points
+
+
+def plot_conversion(folder, corners, spec_rows, path, schematic=None):
+    """cg1, h3 and h5 ratios against drive frequency, each corner and range, from the conv runs' post logs,
+    with a schematic run's points in grey where one is given."""
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3.2))
+    points = conversion_points(folder, corners)
     if not points:
         raise MeasurementError(f"{folder}: no conv runs")
-    for axis, (name, row, label) in zip(axes, figures):
+    others = conversion_points(schematic, corners) if schematic else {}
+    for axis, (name, row, label) in zip(axes, CONVERSION_FIGURES):
+        first = True
+        for (corner, _, figure_name), pairs in sorted(others.items()):
+            if figure_name != name:
+                continue
+            axis.plot([pair[0] / 1e9 for pair in pairs], [pair[1] for pair in pairs], color="tab:grey",
+                      marker=style(corner)[1], linestyle="none", markersize=8, fillstyle="none",
+                      label="schematic run" if first else None)
+            first = False
         for (corner, sensor_range, figure_name), pairs in sorted(points.items()):
             if figure_name != name:
                 continue
@@ -611,16 +635,16 @@ def trial_codes(final):
     return codes
 
 
-def plot_search(folder, corners, path, bench="search"):
+def plot_search(folder, corners, path):
     """Trial codes of each search against time, at the strobes that the deck writes.
 
     The deck writes the strobe and the comparator's input, not t, so the trial codes
     follow from the final code that it prints and the search's order, t5 first."""
     plt = pyplot()
     by_name = {corner["name"]: corner for corner in corners}
-    runs = bench_runs(folder, bench, by_name)
+    runs = bench_runs(folder, "search", by_name)
     if not runs:
-        raise MeasurementError(f"{folder}: no {bench} runs")
+        raise MeasurementError(f"{folder}: no search runs")
     figure, axes = plt.subplots(2, 2, figsize=(8, 5.4), sharex=True)
     # later corners are drawn thinner, so the searches that share their first trials all show
     order = {name: index for index, name in enumerate(by_name)}
@@ -661,6 +685,8 @@ def plot_search(folder, corners, path, bench="search"):
         axis.grid(True, linewidth=0.3)
     return save(figure, path)
 
+
+# model bench slot
 
 def plot_model(folder, corners, path):
     """IF amplitude against sensor capacitance from the model and the transistors, where the model bench ran.
@@ -714,7 +740,8 @@ def generate(run, schematic, out, commit, schematic_commit, project, command):
     front = folders[FRONT_END]
     commit = run_commit(front, commit)
 
-    entries, verdict, config, _ = read_run(front, project / "signoff" / f"{FRONT_END}.toml", pending, FRONT_END)
+    config_path = project / "signoff" / f"{FRONT_END}.toml"
+    entries, verdict, config, _ = read_run(front, config_path, pending, FRONT_END, project)
     schematic_folder = None
     if schematic:
         schematic_folder = configuration_folders(schematic)[FRONT_END]
@@ -745,14 +772,18 @@ def generate(run, schematic, out, commit, schematic_commit, project, command):
                   "IF amplifier's loops with the bridge and the mixer extracted.", ""]
         drawn_entries, verdicts = [], []
         for name in others:
-            found, verdict_of, _, checks = read_run(folders[name], project / "signoff" / f"{name}.toml", pending, name)
+            found, verdict_of, _, checks = read_run(folders[name], project / "signoff" / f"{name}.toml", pending,
+                                                    name, project)
             drawn_entries += found
             layout = [f"{check.upper()} {checks[check]}" for check in ("drc", "lvs") if check in checks]
             verdicts.append(f"- {name}: " + ", ".join(layout + [f"verdict {verdict_of or 'not given'}"]) + ".")
         lines += rst_table(drawn_entries, named=True) + verdicts + [""]
+        unmet = unmet_lines(drawn_entries)
+        if unmet:
+            lines += ["Rows not met or not run:", ""] + unmet + [""]
 
     if schematic_folder:
-        found, _, _, _ = read_run(schematic_folder, project / "signoff" / f"{FRONT_END}.toml", pending, FRONT_END)
+        found, _, _, _ = read_run(schematic_folder, config_path, pending, FRONT_END, project)
         lines += heading("Front end, schematic run")
         lines += ["Every cell as its schematic (signoff sim --schematic), with estimated wire loads.", ""]
         lines += rst_table(found)
@@ -763,9 +794,9 @@ def generate(run, schematic, out, commit, schematic_commit, project, command):
 
     names = corner_names(config)
     spec_rows = {spec["name"]: spec for spec in config["spec"]}
-    crossed_config = read_config(project / "signoff" / f"{CROSSED}.toml") if CROSSED in folders else None
+    crossed_config = read_config(project / "signoff" / f"{CROSSED}.toml", project) if CROSSED in folders else None
     written = [
-        plot_conversion(front, names, spec_rows, out / "datasheet_conversion.png"),
+        plot_conversion(front, names, spec_rows, out / "datasheet_conversion.png", schematic_folder),
         plot_conditions(front, folders.get(CROSSED), config["corner"],
                         crossed_config["corner"] if crossed_config else [], out / "datasheet_conditions.png"),
         plot_samples(front, names, out / "datasheet_mismatch.png"),

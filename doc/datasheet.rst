@@ -166,7 +166,8 @@ Every plot below is made by ``make datasheet`` from the runs named above.
    hollow). The sign-off run simulates 0.1 and 2 GHz only, so each line joins
    two points and shows nothing between them. The fifth-harmonic row is held
    at 2 GHz and tt alone. Dotted lines are the limits. Extracted bridge and
-   mixer, other cells schematic.
+   mixer, other cells schematic. Large grey markers, where present, are the
+   schematic run's points.
 
 .. figure:: datasheet_conditions.png
 
