@@ -251,3 +251,23 @@ def test_a_run_commit_needs_a_report_or_a_name(tmp_path):
     assert datasheet.run_commit(tmp_path, "2356f34") == "2356f34"
     with pytest.raises(MeasurementError, match="give the run's commit"):
         datasheet.run_commit(tmp_path, None)
+
+
+def test_a_missed_stretch_row_gates_nothing(tmp_path):
+    table = TABLE.replace("met on the schematic (stretch)", "missed on the schematic (stretch)")
+    found = rows(tmp_path, table=table)
+    assert found["fifth"]["mark"] == "missed (stretch)"
+    assert "- ``fifth``: -15 dB against at least -19, at most -14 dB (tt), not pending." in datasheet.unmet_lines(
+        list(found.values()))
+
+
+def test_source_names_the_extracted_cells_of_the_design(tmp_path):
+    run = tmp_path / "spec" / "conv" / "tt_range_0"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench conv\n* sg13g2_buf_2, extracted by Magic\n"
+                                     "* bridge, extracted by Magic\n.subckt bridge a b\n* if_amp\n")
+    benches = {"conv": {"deck": "benches/conv.sp"}, "sar_reset": {"command": "vvp"}}
+    assert datasheet.bench_source(tmp_path, "conv", benches, ["bridge", "if_amp"]) == "extracted bridge"
+    assert datasheet.bench_source(tmp_path, "conv", benches, ["if_amp"]) == "schematic"
+    assert datasheet.bench_source(tmp_path, "sar_reset", benches, []) == "RTL in Icarus"
+    assert datasheet.bench_source(tmp_path, "step", benches, []) == "not run"
