@@ -8,7 +8,8 @@ and brings the fundamental and the odd harmonics of one rectangular drive
 (0.1 to 2 GHz) down to an IF of n times 5 MHz, where the chip's ADC takes
 them. A 6-bit trim bank and a successive-approximation search balance the
 bridge first, so the IF carries only the sensor's change from the balance
-point. The IP runs on one 1.2 V supply with sg13_lv devices only.
+point. The IP runs on one 1.2 V supply (1.08 to 1.32 V) with sg13_lv devices
+only, from -20 to 85 C.
 
 The bridge is double-balanced in anti-phase. The sensor arm is driven by dp
 and the reference arm by dn, so the driver's carrier cancels at the output
@@ -124,9 +125,10 @@ After power-up, range is set and balance_search runs at a 100 MHz drive. It
 waits one 200 ns beat for the IF to settle, then strobes the comparator once a
 beat from t5 down, with a last strobe that checks the ends of the bank. A
 search ends about 1.6 us after start, and round then rises, which adds half a
-step so that the result is rounded rather than truncated. The code then holds at any drive frequency in the band, apart
-from the sensor's own dispersion. The chip's ADC reads the IF at 5 MHz for the
-fundamental and 15 MHz for the third harmonic. Ideal 50 % switching makes the
+step so that the result is rounded rather than truncated. The code then holds
+at any drive frequency in the band, apart from the sensor's own dispersion.
+The chip's ADC reads the IF at 5 MHz for the fundamental, 15 MHz for the third
+harmonic and 25 MHz for the fifth. Ideal 50 % switching makes the
 third-harmonic conversion one third of the fundamental, -9.5 dB.
 
 Electrical characteristics
