@@ -194,10 +194,9 @@ Every plot below is made by ``make datasheet`` from the runs named above.
    The deck writes the strobe and the comparator's input but not t, so the
    trial codes are drawn from the final code that it prints and the search's
    order (t5 first, one bit a strobe). A marker is filled where the bit was
-   kept. Note that a decision within a few tens of uV of zero (ff_cold, range
-   0, third strobe) can fall either way, because the latch resolves shortly
-   after the strobe's edge. Extracted bridge and mixer, other cells schematic,
-   balance_search in Icarus.
+   kept. The input is read at the strobe's rising edge, so a decision on an
+   input of a few tens of uV can differ from its sign there. Extracted bridge
+   and mixer, other cells schematic, balance_search in Icarus.
 
 .. include:: datasheet_model.rst
 
