@@ -785,7 +785,10 @@ def generate(run, schematic, out, commit, schematic_commit, project, command):
     if schematic_folder:
         found, _, _, _ = read_run(schematic_folder, config_path, pending, FRONT_END, project)
         lines += heading("Front end, schematic run")
-        lines += ["Every cell as its schematic (signoff sim --schematic), with estimated wire loads.", ""]
+        lines += ["Every cell as its schematic (signoff sim --schematic), with estimated wire loads."
+                  + (f" Note that this run is of commit {schematic_commit}, not {commit}, so a difference between the "
+                     "two tables can come from the design as well as from the extraction."
+                     if schematic_commit != commit else ""), ""]
         lines += rst_table(found)
         unmet = unmet_lines(found)
         if unmet:
