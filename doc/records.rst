@@ -39,7 +39,7 @@ at_limit only, and no sensor can reach it.
 Search with offset and noise
 ----------------------------
 
-``make noise-search RUN=<whole run>/bilharm`` spreads 500 sensor values evenly
+``make noise-search RUN=<whole run>`` spreads 500 sensor values evenly
 from air to full scale in each range at tt. Each search is a chip of its own,
 with a comparator offset drawn from the offset row's sigma (its 3-sigma figure
 over three, from the 30 samples at ss_cold), and every decision has Gaussian

@@ -158,9 +158,14 @@ def main():
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
     _, _, values, _ = staircase(sensor_range)
+    sweep = ["sensor_ff if_model_mv if_transistor_mv"]
     for value, transistor, model_value in zip(values, transistor_in_phase, model_in_phase):
         print(f"# sensor {value:.2f} fF: in-phase IF {1e3 * transistor:.4f} mV (schematic), "
               f"{1e3 * model_value:.4f} mV (model)")
+        sweep.append(f"{value:.6g} {1e3 * model_value:.6g} {1e3 * transistor:.6g}")
+
+    # for the datasheet's plot
+    (folder / "model_sweep.txt").write_text("\n".join(sweep) + "\n")
     print(f"if_error_pct = {100 * error:.4g}")
     return 0
 

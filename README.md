@@ -85,6 +85,12 @@ mismatch: doc/decision_path.rst gives the budget, and the three plans that were
 reviewed and not built. signoff/pending lists every row and part still open,
 with its reason.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins and the
+operating conditions, every row with its least, typical and greatest figure
+over the corners, and the plots. `make datasheet` remakes its tables and plots
+from the whole run in build/signoff (RUN=), with a schematic run beside it
+where SCHEMATIC= names one.
+
 ## Blocks
 
 | Cell | Ports | What it does |
@@ -140,7 +146,7 @@ doc/records.rst:
     make crossed            # each block's shortest bench at six crossed corners
     make search-mismatch    # the whole search on 10 mismatch samples a range at ss_cold
     make -j search-sweeps   # the search on the model at each corner: ends, beyond them, carries
-    make noise-search RUN=build/signoff/bilharm   # 1,000 searches on the model with offset and noise
+    make noise-search RUN=build/signoff   # 1,000 searches on the model with offset and noise
     make model-1ghz         # the model against the transistors at a 1 GHz drive, tt, range 1
 
 ## Tools
