@@ -57,7 +57,9 @@ First reading
        (``comp_slope_mv_ff``, 0.24 to 0.48 mV/fF). Its row went once the
        decision-noise rows (DR23) divided the noise at the comparator's
        inputs by that slope, which is what the slope stood for. The
-       model-level search with injected noise is not run yet.
+       model-level search with injected noise (``make noise-search``,
+       doc/records.rst) ends 459 of 500 searches within 4 % in range 0 and
+       all 500 in range 1 with the noise alone.
    * - DR5
      - The range 0 residual budget does not close with each block at its own
        limit (2.12 fF against 2.0 fF).
@@ -108,7 +110,9 @@ First reading
      - at_limit only when the final residual exceeds half a step at an end.
        At code 63 the bank has no level above 63.5, so at_limit there fires for
        any residual above the last level.
-     - tests/rtl/tb_balance_search.sv cases 10 % beyond each end.
+     - tests/rtl/tb_balance_search.sv cases 10 % beyond each end, ``sar_tb``
+       cases beyond the bank's ends, and the model-level sweep
+       (``make search-sweeps``, doc/records.rst) at every corner.
 
 Second reading
 --------------
@@ -270,7 +274,11 @@ single-corner runs confirmed each case below.
      - 0.6 um switches, the widest the reach allows, and 2 um output devices
        in the range gate. What remains is recorded for the model.
      - ``bank`` prints capacitance and loss tangent at ref against code and
-       frequency at every corner. The model is not built yet.
+       frequency at every corner. The model fits the bank's capacitance and
+       loss against frequency from a block simulation at each corner
+       (doc/model.rst), and ``model`` holds it to the transistors
+       (model_agreement, at a 0.1 GHz drive). At 1 GHz the model reads
+       about 9 % high, with its cause not found (``make model-1ghz``).
 
 The smaller points of the same reading are handled as follows. ``conv``'s
 stray tone with the LO running at 0.1 GHz has a row of its own,
