@@ -696,19 +696,25 @@ def plot_model(folder, corners, path):
     if not runs:
         return None
     plt = pyplot()
-    figure, axis = plt.subplots(figsize=(5.5, 3.6))
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2))
+    labelled = set()
     for run, corner, point in runs:
         table = measure.read_table(run / MODEL_SWEEP_FILE)
         sensor, model, transistors = (measure.column(table, name) for name in MODEL_SWEEP_COLUMNS)
         color, marker = style(corner)
-        label = f"{corner}, range {point.get('range', 0):g}"
-        axis.plot(sensor, transistors, color=color, marker=marker, linestyle="none", markersize=4,
-                  fillstyle="none", label=f"{label}, transistors")
-        axis.plot(sensor, model, color=color, linewidth=0.8, label=f"{label}, model")
-    axis.set_xlabel("sensor capacitance (fF)")
-    axis.set_ylabel("IF amplitude (mV)")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=6)
+        sensor_range = int(point.get("range", 0))
+        axis = axes[min(sensor_range, 1)]
+        axis.plot(sensor, transistors, color=color, marker=marker, linestyle="none", markersize=5,
+                  fillstyle="none", label=None if corner in labelled else corner)
+        axis.plot(sensor, model, color=color, linewidth=0.8)
+        labelled.add(corner)
+    for sensor_range, axis in enumerate(axes):
+        axis.set_title(f"range {sensor_range}", fontsize=9)
+        axis.set_xlabel("sensor capacitance (fF)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("in-phase IF (mV)")
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
     return save(figure, path)
 
 
@@ -811,7 +817,11 @@ def generate(run, schematic, out, commit, schematic_commit, project, command):
     if model:
         written.append(model)
         model_lines += [".. figure:: datasheet_model.png", "",
-                        "   IF amplitude against sensor capacitance, model (lines) and transistors (markers).", ""]
+                        "   In-phase IF at the beat against sensor capacitance at a 0.1 GHz drive, at a fixed code",
+                        "   (24 in range 0, 35 in range 1, round high), from the model bench: the model with its",
+                        "   parameters characterised at each corner (lines) and the transistors' whole chain",
+                        "   (markers, extracted bridge and mixer, other cells schematic). The row model_agreement",
+                        "   holds the largest difference to 5 % of the largest transistor figure.", ""]
     else:
         model_lines += ["The plot of IF amplitude against sensor capacitance, model against transistors, is absent "
                         "because the run holds no model bench. The model is not built yet (signoff/pending, model).",

@@ -187,5 +187,11 @@ With that delay and the synchronisers and gate in place,
 residual of 1.82 %, a strobe phase error of 1.47 deg and no code shift for
 1 uS of loss, and found code 21 in both runs, each with ``done`` high and
 ``at_limit`` low. comp_zero read 0.196 fF against 0.1 fF, which stands in
-``signoff/pending`` with the decision path. The other corners, range 1 and
-``search_shifted`` were not run with the new logic.
+``signoff/pending`` with the decision path.
+
+The whole run of 3ff89d1 ran both search benches at every corner with the
+new logic. Every search finished, and the worst strobe phase error is 5.1 deg
+(5.2 deg with the LO shifted) at ff_cold in range 1, against 2.5 deg before the
+latency went in. The bench delays the strobe by the slow corner's 1.47 ns at
+every corner, which is 0.87 ns (1.6 deg) later than the fast corner's 0.60 ns,
+so ff_cold is read with that much to spare. The worst residual is 2.42 %.

@@ -22,7 +22,7 @@ supply ripple reach both outputs alike and leave as common mode.
 
 ## Results
 
-The figures below come from one `.ci/run` (`make test`) on commit 18b770e in a
+The figures below come from one `.ci/run` (`make test`) on commit 3ff89d1 in a
 clean clone, on 2026-12-20, at the four corners of the specification: tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
 (1.32 V, -20 C), in both ranges. The bridge and the mixer are simulated from
@@ -37,9 +37,9 @@ other cells are schematics. Noise figures are estimates from .noise.
 | Conversion gain, bridge to IF, fundamental | at least 12 dB | 17.33 dB | ss_hot, 2 GHz, range 0 | extracted bridge and mixer | met |
 | Third to fundamental ratio | -13 to -9 dB | -9.13 dB | ss_hot, 0.1 GHz, range 1 | extracted bridge and mixer | met |
 | Fifth to fundamental ratio (stretch, tt) | -19 to -14 dB | -14.97 dB | tt, 2 GHz | extracted bridge and mixer | met |
-| Residual after the search | at most 4 % | 3.07 % | ff_cold, range 0 | schematic and extraction | met |
-| Residual with the LO half a drive cycle later | at most 4 % | 2.40 % | ss_hot, range 0 | schematic and extraction | met |
-| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 1.53 fF | ss_cold, range 1 | schematic and extraction | met |
+| Residual after the search | at most 4 % | 2.42 % | ss_hot, range 0 | schematic and extraction | met |
+| Residual with the LO half a drive cycle later | at most 4 % | 2.46 % | ss_hot, range 0 | schematic and extraction | met |
+| Untrimmed mismatch sigma, 30 samples | at most 2 fF | 1.56 fF | ss_cold, range 1 | schematic and extraction | met |
 | Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.62 nV/rtHz | ss_hot, range 0 | schematic and extraction | met |
 | Power, 1 GHz drive | at most 14 mW | 9.90 mW | tt, range 1 | schematic and extraction | met |
 | IF change for a sensor step, tt | at least 50 mV | 94.0 mV | tt, range 0 | schematic and extraction | met |
@@ -48,34 +48,37 @@ other cells are schematics. Noise figures are estimates from .noise.
 | Common-mode phase margin | at least 45 deg | 57.6 deg | ff_cold | schematic | met |
 | Bias after supply ramps | 0.9 to 1.1 | 1.000 | every corner | schematic | met |
 | Output common mode after ramps | 0.9 to 1.1 of vdd/2 | 0.978 to 1.020 | ss_cold, ff_cold | schematic | met |
+| Model's in-phase IF against the transistors, 0.1 GHz drive | at most 5 % | 1.28 % | ss_hot, range 0 | model against schematic and extraction | met |
+| Debye parameters recovered through the model (stretch, tt) | at most 5 % | 0.00009 % | tt | model | met |
+| Failed checks of the search logic's bench around the model | 0 | 0 | Icarus | RTL and model | met |
 | Unknown logic outputs after reset | 0 | 0 | Icarus | RTL | met |
+| Violations after routing, stock OpenROAD flow | 0 | 0 | 100 MHz | routed logic | met |
+| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 2.29 and 0.117 ns | slow, fast | routed logic | met |
 | Reach below air | at least 10 % of the span | 12.1 % | ss_cold, range 1 | schematic bank | met |
 | Reach above full scale | at least 10 % of the span | 24.9 % | ff_cold, range 1 | schematic bank | met |
 | Half step, share of a step | 0.45 to 0.55 | 0.497 | ss_hot, range 1 | schematic bank | met |
 | Bank DNL at the major carries (drawn bank) | at most 0.05 step | 0.023 | ff_cold, range 1 | extracted bank | met |
-| Strobe from the capacitive peak | at most 10 deg | 3.8 deg, 3.8 deg with the LO shifted | ss_hot, range 0 | schematic and extraction | met |
-| Code shift for 1 uS of sensor loss | at most 1 | 1 | ff_cold, range 0 | schematic and extraction | met |
+| Strobe from the capacitive peak | at most 10 deg | 5.1 deg, 5.2 deg with the LO shifted | ff_cold, range 1 | schematic and extraction | met |
+| Code shift for 1 uS of sensor loss | at most 1 | 1 | ss_hot, range 0 | schematic and extraction | met |
 | Stray IF tone, LO running at 0.1 GHz | at most 1 mV | 0.035 mV | ff_cold, range 1 | schematic and extraction | met |
-| Comparator input at balance | at most 0.1 fF | 0.82 fF (0.88 fF with the LO shifted) | ff_cold, range 1 | schematic and extraction | missed, pending |
+| IF gain at 5 over 15 MHz, through the model | -0.4 to 1.5 dB | -0.06 to 0.05 dB | ss_cold, ss_hot | model from the schematic amplifier | met |
+| Comparator input at balance | at most 0.1 fF | 0.63 fF (0.72 fF with the LO shifted) | ss_cold and ss_hot, range 1 | schematic and extraction | missed, pending |
 | Decision noise, rms (estimate) | at most 0.05 and 0.13 fF | 1.09 and 1.57 fF | ff_cold | schematic and extraction | missed, pending |
 | Decision offset, 3 sigma of 30 samples | at most 0.15 and 0.4 fF | 75 and 101 fF | ss_cold | schematic and extraction | missed, pending |
-| Model's in-phase IF against the transistors, 0.1 GHz drive | at most 5 % | 1.28 % | ss_hot, range 0 | model against schematic and extraction | met |
-| Debye parameters recovered through the model (stretch, tt) | at most 5 % | 0.00009 % | tt | model | met |
-| IF gain at 5 over 15 MHz, through the model | -0.4 to 1.5 dB | -0.06 to 0.05 dB | ss_cold, ss_hot | model from the schematic amplifier | met |
-| Logic bench, flow | | | | | not built, pending |
 
 "Schematic and extraction" means the bridge and the mixer extracted and the
 other cells schematic, with the trim bank merged as described above. The
-whole run took 53 minutes on 8 cores (372 CPU minutes) and ended SIGNOFF
-OPEN: every row that missed stands in signoff/pending with its reason, the
-drawn cells and the crossed corners each ended SIGNOFF PASS, and the three
-planted faults of the front end and the bridge's layout fault were caught.
+whole run took 55 minutes on 8 cores and ended SIGNOFF OPEN: every row that
+missed stands in signoff/pending with its reason, the drawn cells and the
+crossed corners each ended SIGNOFF PASS, and the four planted faults of the
+front end (two in circuits, one in the logic, one in the bank's schematic and
+layout) and the bridge's layout fault were caught.
 
-The model's three rows come from single-bench runs (`signoff sim
-signoff/bilharm.toml model --corner C --at range=R`, and likewise debye and
-model_ifamp) on commits ab031dd (model) and bf15eb3 (debye, model_ifamp),
-not from the whole run above. doc/model.rst describes the model, its
-characterisation and these benches.
+The search benches delay the cosimulated strobe by the routed logic's
+clock-to-strobe latency at the slow corner (1.47 ns) at every corner, which
+is 0.87 ns late at ff_cold, where the flow reads 0.60 ns. doc/model.rst
+describes the model and its characterisation, doc/logic.rst the search logic
+and its flow, and doc/records.rst the records that run on the model.
 
 The rows on the reach, the half step, the strobe, the conductance shift, the
 comparator's zero, the decision's noise and offset, and the stray tone are the
