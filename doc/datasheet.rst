@@ -145,7 +145,8 @@ and is labelled as one, because ngspice has no periodic noise analysis.
 
 A status is signoff's own verdict on the row. "pass" is met, "open" is missed
 and listed in signoff/pending, "fail" is missed and not listed, and "not run"
-is a row that the run did not print. A stretch row gates nothing. Each row not
+is a row that the run did not print. The schematic run ran the analog benches
+alone, so the model, logic and flow rows read "not run" in its table. A stretch row gates nothing. Each row not
 met is listed below its table with its worst figure, and signoff/pending
 gives the reason under the key named there.
 
