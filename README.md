@@ -157,11 +157,13 @@ doc/records.rst:
 The project needs signoff (the sign-off command installed on this machine,
 `signoff help`, which runs Magic, netgen and KLayout's DRC itself), ngspice 45
 with the IHP SG13G2 kit under $PDK_ROOT, KLayout with the kit's PCells, Icarus
-Verilog 13, OpenROAD with its flow scripts for ihp-sg13g2 under $FLOW_HOME
-and OpenSTA, and Python 3 with numpy, scipy, pytest and matplotlib (.ci/run and
+Verilog 13, OpenROAD, Yosys and OpenSTA with the OpenROAD flow scripts for
+ihp-sg13g2 under $FLOW_HOME (.ci/run takes /opt/orfs/flow where FLOW_HOME is
+unset), and Python 3 with numpy, scipy, pytest and matplotlib (.ci/run and
 the Makefile install the Python packages from PyPI). The measurement code in
 bilharm/ uses numpy and, for the Debye fit, scipy. model/characterise.py fits
-its block simulations with scipy, and matplotlib draws the demo's plot. Each coherent
+its block simulations with scipy, and matplotlib draws the demo's plot and the
+datasheet's. Each coherent
 200 ns spectrum line is the exact Fourier integral of the straight lines
 between the simulator's time points, which equals the FFT bin of that
 waveform, and the sharp edges of the switched waveforms alias nothing.
