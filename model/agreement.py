@@ -117,20 +117,26 @@ def model_phasors(folder, sensor_range, parameters):
     return [measure.phasor(table[0], table[1], BEAT, start, WINDOW) for start in windows]
 
 
-def run_model(folder, parameters, arguments):
-    """Compile and run the model's bench in Icarus; any failure stops the bench."""
+def run_bench(folder, bench, plusargs):
+    """Compile the model with one of its benches, run it in the folder and return what it printed;
+    any failure stops the bench."""
     folder = Path(folder)
-    binary = folder / "tb_model.vvp"
-    sources = [characterise.ROOT / "model" / "bilharm_model.sv", characterise.ROOT / "model" / "tb_model.sv"]
+    binary = folder / f"{bench}.vvp"
+    sources = [characterise.ROOT / "model" / "bilharm_model.sv", characterise.ROOT / "model" / f"{bench}.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise SimulationError(f"iverilog failed: {compiled.stderr.strip()}")
-    plusargs = [f"+model_params={parameters}"] + [f"+{name}={value}" for name, value in arguments.items()]
     result = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, capture_output=True, text=True)
     (folder / "model_run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise SimulationError("the model's run failed, see model_run.log")
+    return result.stdout
+
+
+def run_model(folder, parameters, arguments):
+    plusargs = [f"+model_params={parameters}"] + [f"+{name}={value}" for name, value in arguments.items()]
+    run_bench(folder, "tb_model", plusargs)
 
 
 def read_trace(path):

@@ -1,33 +1,22 @@
 #!/usr/bin/env python3
 """The model's IF gain at 5, 15 and 25 MHz, characterised at this corner, and its droop."""
 
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import characterise  # noqa: E402
+from model.agreement import run_bench  # noqa: E402
 from model.characterise import SimulationError, environment  # noqa: E402
 
 FREQUENCIES_MHZ = [5, 15, 25]
 
 
 def model_gains(folder, parameters):
-    folder = Path(folder)
-    binary = folder / "tb_ifamp.vvp"
-    sources = [characterise.ROOT / "model" / "bilharm_model.sv", characterise.ROOT / "model" / "tb_ifamp.sv"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *map(str, sources)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise SimulationError(f"iverilog failed: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={parameters}"],
-                            cwd=folder, capture_output=True, text=True)
-    (folder / "model_run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError("the model's run failed, see model_run.log")
+    printed = run_bench(folder, "tb_ifamp", [f"+model_params={parameters}"])
     gains = {}
-    for line in result.stdout.splitlines():
+    for line in printed.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == "if_gain":
             gains[int(words[1])] = float(words[2])
