@@ -887,7 +887,7 @@ rise with ``strobe_delay`` = 6, against 50 to 55 ns (and 4.73 ns early at 8
 and 9 as well). The LO slips 0.48 ns against the clock each cycle, so a rise
 0.27 ns ahead of a clock edge marks a beat 5.7 ns earlier, which the
 falling-edge sample had seen. ``sar_tb`` therefore measures from the beat
-(21 times the rise's lead before the edge) and holds every offset to one
+(21 times the rise's advance before the edge) and holds every offset to one
 5 ns window.
 
 **A pin against the supply.** The first flow run routed the block with one

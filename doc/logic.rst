@@ -115,7 +115,7 @@ gated clock at 1 and 2 GHz after ``done``.
 
 Every strobe is checked against the beat. The LO slips against the clock by
 0.48 ns each cycle at 100 MHz, so the beat, where an LO rise meets a rising
-clock edge, lies 21 times the LO rise's lead before the clock edge that first
+clock edge, lies 21 times the LO rise's advance before the clock edge that first
 samples it high. The strobe must rise between 20 + 5 ``strobe_delay`` and
 25 + 5 ``strobe_delay`` ns after that point, 200 ns after the last one, at
 least 150 ns after the last code change, and stay high for 25 ns. LO offsets

@@ -101,9 +101,9 @@ module sar_tb;
     endtask
 
     // Beat reference. The LO gains 0.48 ns on the clock each cycle at 100 MHz, so
-    // the rise that the search's synchroniser first samples high leads that edge
-    // by less than 0.48 ns, and a lead of x means that the rise met a rising clock
-    // edge (the beat) 21 x before it. The sampler runs on the gated clock, which
+    // the rise that the search's synchroniser first samples high comes less than
+    // 0.48 ns before that edge, and an advance of x means that the rise met a
+    // rising clock edge (the beat) 21 x before it. The sampler runs on the gated clock, which
     // reaches the synchroniser a delta after clk.
     real  last_lo_rise = 0.0;
     real  beat_time = 0.0;
@@ -112,11 +112,11 @@ module sar_tb;
     always @(posedge lo_clk) last_lo_rise = $realtime;
 
     always @(posedge dut.search_clk) begin
-        real lead;
+        real advance;
         if (lo_clk === 1'b1 && lo_sample === 1'b0) begin
             // a rise on this very edge may not have reached last_lo_rise yet
-            lead = ($realtime - last_lo_rise > lo_half()) ? 0.0 : $realtime - last_lo_rise;
-            beat_time = $realtime - lead * (drive_mhz + IF_MHZ) / IF_MHZ;
+            advance = ($realtime - last_lo_rise > lo_half()) ? 0.0 : $realtime - last_lo_rise;
+            beat_time = $realtime - advance * (drive_mhz + IF_MHZ) / IF_MHZ;
         end
         lo_sample <= lo_clk;
     end
