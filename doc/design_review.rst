@@ -58,7 +58,7 @@ First reading
        decision-noise rows (DR23) divided the noise at the comparator's
        inputs by that slope, which is what the slope stood for. The
        model-level search with injected noise (``make noise-search``,
-       doc/records.rst) ends 459 of 500 searches within 4 % in range 0 and
+       doc/records.rst) ends 470 of 500 searches within 4 % in range 0 and
        all 500 in range 1 with the noise alone.
    * - DR5
      - The range 0 residual budget does not close with each block at its own

@@ -105,7 +105,7 @@ sensor_us          set    Sensor conductance (uS)
 debye_ff           set    Debye branch capacitance (fF), 0 leaves the branch out
 debye_tau_ps       set    Debye branch time constant (ps)
 offset_v           set    Comparator input-referred offset (V)
-noise_v            set    rms noise added to comp_in at each strobe (V), fixed seed
+noise_v            set    rms noise added to comp_in at each strobe (V), from xorshift32 and Box-Muller with a fixed seed
 if_diff            read   ifp - ifn (V), updated at every drive edge
 comp_in            read   Comparator input after its low-pass, ifn - ifp (V)
 if_re, if_im       read   Complex IF amplitude of harmonic n (V), arrays over 1 to 9

@@ -27,12 +27,12 @@ high, at_limit low and the residual within 4 %. Beyond the bank's ends, at_limit
 must rise with the code at 0 or 63, and at a boundary the code must land on
 the side the sensor is on.
 
-Run on the model at commit 0d81a77 (parameter files of the ``model`` bench
-runs on ab031dd), all 96 cases pass. The largest residual inside the bank is
-1.90 % (ss_cold, range 0, 10 % below air). In range 0 the bank reaches far
-below air (code 0 balances near 2 fF at tt), so the case two steps below the
-bank's bottom has a negative sensor capacitance. It checks the logic's
-at_limit only, and no sensor can reach it.
+Run on the model after commit ef95f93, with the noise generator described
+below (parameter files of the ``model`` bench runs on ab031dd), all 96 cases
+pass. The largest residual inside the bank is 1.90 % (ss_cold, range 0, 10 %
+below air). In range 0 the bank reaches far below air (code 0 balances near 2
+fF at tt), so the case two steps below the bank's bottom has a negative sensor
+capacitance. It checks the logic's at_limit only, and no sensor can reach it.
 
 .. include:: records_sweeps.rst
 
@@ -45,18 +45,20 @@ with a comparator offset drawn from the offset row's sigma (its 3-sigma figure
 over three, from the 30 samples at ss_cold), and every decision has Gaussian
 noise of the decision-noise row's rms at tt added at the latch. Both figures
 are in fF and are referred to the model's comparator input through the slope
-of the first search. The offsets come from xorshift32 and Box-Muller with a
-fixed seed, because Icarus's ``$dist_normal`` gives strongly correlated
-successive draws from one seed. The same 500 values then run with the noise
-alone.
+of the first search. The offsets and the decision noise come from one
+xorshift32 and Box-Muller generator in the model with a fixed seed, because
+Icarus's ``$dist_normal`` from a small seed gives correlated successive draws
+for the first hundred or so (0.16 over the first 200 from seed 17). The same
+500 values then run with the noise alone.
 
-The inputs came from the whole run of 18b770e (24.97 and 33.63 fF offset
-sigma, 1.05 and 1.40 fF rms noise), and the record ran on the model at commit
-0d81a77. With the offsets, which no cancellation removes yet, only 36 of 500
-searches in range 0 and 68 of 500 in range 1 end within 4 %. With the noise
-alone, 459 of 500 in range 0 and all 500 in range 1 end within 4 %, and the
-worst are 7.3 % and 4.0 %. These are the costs that the pending offset and
-decision-noise rows stand for (doc/decision_path.rst).
+The inputs came from the whole run of 3ff89d1 (24.97 and 33.63 fF offset
+sigma, 1.05 and 1.40 fF rms noise), and the record ran on the model after
+commit ef95f93 with the generator above. With the offsets, which no
+cancellation removes yet, only 32 of 500 searches in range 0 and 80 of 500 in
+range 1 end within 4 %. With the noise alone, 470 of 500 in range 0 and all
+500 in range 1 end within 4 %, and the worst are 6.1 % and 3.0 %. These are
+the costs that the pending offset and decision-noise rows stand for
+(doc/decision_path.rst).
 
 .. include:: records_noise.rst
 

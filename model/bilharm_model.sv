@@ -249,7 +249,24 @@ module bilharm_model (
   real last_target = 0.0;
   int last_code = 0;
   bit last_half = 0;
-  int seed = 1;
+
+  // Decision noise. Icarus's $dist_normal from a small seed gives correlated
+  // successive draws for the first hundred or so (0.16 over the first 200 from
+  // seed 17), so the draws come from xorshift32 and Box-Muller.
+  int unsigned random_state = 1;
+
+  function automatic real uniform();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 17;
+    random_state ^= random_state << 5;
+    return (real'(random_state) + 1.0) / 4294967297.0;
+  endfunction
+
+  function automatic real gaussian();
+    real first;
+    first = uniform();
+    return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * uniform());
+  endfunction
 
   always @(posedge drv_clk) begin
     if (drive_rise >= 0) drive_period = $realtime - drive_rise;
@@ -339,7 +356,7 @@ module bilharm_model (
   always @(posedge strobe) begin
     real sample;
     update();
-    sample = noise_v > 0.0 ? noise_v * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
+    sample = noise_v > 0.0 ? noise_v * gaussian() : 0.0;
     comp <= (comp_in + offset_v + sample) > 0.0;
   end
 

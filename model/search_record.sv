@@ -128,23 +128,6 @@ module search_record;
 
   int log;
 
-  // Icarus's $dist_normal gives strongly correlated successive draws from one seed,
-  // so the offsets come from xorshift32 and Box-Muller
-  int unsigned random_state = 1;
-
-  function automatic real uniform();
-    random_state ^= random_state << 13;
-    random_state ^= random_state >> 17;
-    random_state ^= random_state << 5;
-    return (real'(random_state) + 1.0) / 4294967297.0;
-  endfunction
-
-  function automatic real normal();
-    real first;
-    first = uniform();
-    return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * 3.14159265358979 * uniform());
-  endfunction
-
   task automatic report(input string name, input real sensor_ff, input int code, input bit rounded,
                         input bit finished, input bit limit, input real residual_ff, input bit pass);
     $fdisplay(log, "record %s %0d %s %.4f %0d %0d %0d %0d %.4f %.3f %s", corner, sensor_range, name, sensor_ff,
@@ -203,7 +186,8 @@ module search_record;
     bit rounded, finished, limit, pass;
     real residual, slope, sensor, offset_ff;
     string name;
-    random_state = seed == 0 ? 1 : seed;
+    // offsets and decision noise share the model's generator
+    model.random_state = seed == 0 ? 1 : seed;
 
     // decision slope at mid code, to refer the offset and noise to the comparator's input
     search_once(0.5 * (air_ff + full_ff), code, rounded, finished, limit, residual, slope);
@@ -212,7 +196,7 @@ module search_record;
 
     for (int i = 0; i < count; i++) begin
       sensor = air_ff + (i + 0.5) * span_ff / count;
-      offset_ff = offset_sigma_ff * normal();
+      offset_ff = offset_sigma_ff * model.gaussian();
       model.offset_v = offset_ff * slope;
       search_once(sensor, code, rounded, finished, limit, residual, slope);
       pass = finished && !limit && $abs(100.0 * residual / span_ff) <= 4.0;

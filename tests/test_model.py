@@ -66,3 +66,17 @@ def test_model_if_rises_with_the_sensor_and_crosses_at_balance(tmp_path):
     assert low < 0 < high
     # the arm's divider bends the response a little, as the transistors' does
     assert 1.0 < (middle - low) / (high - middle) < 1.2
+
+
+def test_decision_noise_draws_are_normal_and_independent(tmp_path):
+    image = tmp_path / "noise.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), "model/bilharm_model.sv",
+                    "tests/cases/tb_model_noise.sv"], cwd=ROOT, check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    draws = np.array([float(line.split()[1]) for line in run.stdout.splitlines() if line.startswith("draw ")])
+    assert len(draws) == 4000
+    assert abs(draws.mean()) < 0.06 and 0.95 < draws.std() < 1.05
+    assert abs(np.corrcoef(draws[:-1], draws[1:])[0, 1]) < 0.06
+    # $dist_normal from seed 17 gives 0.16 between successive draws over the first 200
+    first = draws[:200]
+    assert abs(np.corrcoef(first[:-1], first[1:])[0, 1]) < 0.1
