@@ -28,9 +28,13 @@ StrongARM comparator behind a low-pass gives the search its decision.
 Pins
 ----
 
-Every digital input reaches the IP through a kit buffer (sg13g2_buf_2), and
-comp leaves through one. The testbenches drive the clocks from a 50 ohm
-source with real edges.
+The static and search inputs (range, t[5:0], round and strobe) reach the IP
+through a kit buffer (sg13g2_buf_2) in every testbench, and comp leaves
+through one. drv_clk and lo_clk are not buffered. They are driven as in the
+testbenches, each from a 50 ohm source with 30 ps edges. Through a
+sg13g2_buf_2, drv_clk fails at a 2 GHz drive at ss_cold and ss_hot, where the
+buffer brings it to only 0.90 to 0.92 V, the drive buffer's first stage does
+not switch and nothing is converted.
 
 .. list-table::
    :header-rows: 1
@@ -41,10 +45,11 @@ source with real edges.
      - Description and levels
    * - drv_clk
      - in
-     - Drive clock, rail to rail, 0.1 to 2 GHz, 100 MHz during a search
+     - Drive clock, rail to rail, 0.1 to 2 GHz, 100 MHz during a search.
+       Driven from a 50 ohm source with 30 ps edges, not through a kit buffer
    * - lo_clk
      - in
-     - LO clock, rail to rail, 5 MHz above drv_clk
+     - LO clock, rail to rail, 5 MHz above drv_clk. Driven like drv_clk
    * - sense
      - inout
      - Patch node. 30 to 80 fF in range 0, 80 to 240 fF in range 1
@@ -150,10 +155,13 @@ alone, so the model, logic and flow rows read "not run" in its table. A stretch 
 met is listed below its table with its worst figure, and signoff/pending
 gives the reason under the key named there.
 
-The comparator's mismatch offset is not covered by the residual row, which
-runs at corners without mismatch. Its sigma, referred to sensor capacitance in
-fF, is in the table of sampled rows (the offset bench, 30 samples a range at
-ss_cold).
+The residual rows run at corners without mismatch. On a chip with mismatch
+the search misses them, because the decision offset of the IF amplifier and
+comparator is not cancelled. In ``make search-mismatch`` only 2 of 10 samples
+in each range end within 4 % at ss_cold (doc/design_notes.rst). The offset's
+sigma, referred to sensor capacitance in fF, is in the table of sampled rows
+(the offset bench, 30 samples a range at ss_cold), and signoff/pending lists
+the offset rows as missed.
 
 .. include:: datasheet_tables.rst
 

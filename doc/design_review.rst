@@ -577,3 +577,23 @@ capacitors with kickback, the logic (votes, an abort between passes, restart,
 the flow's latency), the harmonic bias and window phase over the LO's start
 phase on the present chain, noise with the LO running and flicker over votes,
 the bias's start-up, power and the two-pass target.
+
+Cases from later runs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR53
+     - drv_clk through a sg13g2_buf_2 reaches 0.92 V at ss_hot, 2 GHz, so
+       nothing converts. The datasheet called the residual met, silent on
+       mismatch.
+     - minor
+     - The datasheet names the clock drive and the residual's miss.
+     - Datasheet text.

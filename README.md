@@ -37,8 +37,8 @@ other cells are schematics. Noise figures are estimates from .noise.
 | Conversion gain, bridge to IF, fundamental | at least 12 dB | 17.33 dB | ss_hot, 2 GHz, range 0 | extracted bridge and mixer | met |
 | Third to fundamental ratio | -13 to -9 dB | -9.13 dB | ss_hot, 0.1 GHz, range 1 | extracted bridge and mixer | met |
 | Fifth to fundamental ratio (stretch, tt) | -19 to -14 dB | -14.97 dB | tt, 2 GHz | extracted bridge and mixer | met |
-| Residual after the search | at most 4 % | 2.42 % | ss_hot, range 0 | schematic and extraction | met |
-| Residual with the LO half a drive cycle later | at most 4 % | 2.46 % | ss_hot, range 0 | schematic and extraction | met |
+| Residual after the search | at most 4 % | 2.42 % | ss_hot, range 0 | schematic and extraction | met without mismatch, missed with it (offset rows pending) |
+| Residual with the LO half a drive cycle later | at most 4 % | 2.46 % | ss_hot, range 0 | schematic and extraction | met without mismatch, missed with it (offset rows pending) |
 | Untrimmed mismatch sigma, 30 samples | at most 2 fF | 1.56 fF | ss_cold, range 1 | schematic and extraction | met |
 | Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.62 nV/rtHz | ss_hot, range 0 | schematic and extraction | met |
 | Power, 1 GHz drive | at most 14 mW | 9.90 mW | tt, range 1 | schematic and extraction | met |
