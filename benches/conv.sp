@@ -45,7 +45,10 @@ let ifout = v(ifp) - v(ifn)
 wrdata conv_0.txt bridge ifout
 echo "conv_window 0 $&settle_value"
 
-* At 0.1 GHz, a second LO start phase a quarter period later, and the stray tone
+* At 0.1 GHz, the stray tone, a second LO start phase a quarter period later,
+* and a third with the LO's rising edges on the drive's. The LO edges visit
+* only 20 places in a drive cycle there, and the ratio is worst where one of
+* them falls on a drive edge.
 if fdrive_value lt 5e8
   echo "stray_window 0 $&settle_value"
   alterparam lo_delay = $&lo_shift_value
@@ -55,6 +58,13 @@ if fdrive_value lt 5e8
   let ifout = v(ifp) - v(ifn)
   wrdata conv_1.txt bridge ifout
   echo "conv_window 1 $&settle_value"
+  alterparam lo_delay = 0
+  reset
+  run
+  let bridge = v(xdut.outp) - v(xdut.outn)
+  let ifout = v(ifp) - v(ifn)
+  wrdata conv_2.txt bridge ifout
+  echo "conv_window 2 $&settle_value"
 end
 .endc
 .end
