@@ -20,7 +20,7 @@ KLAYOUT ?= klayout
 JOBS ?= $(shell nproc)
 CROSSED := sf_cold fs_cold ff_hot_low ss_cold_high ss_bcs ff_wcs
 
-.PHONY: all rtl sar-tb sar-flow layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch model-1ghz search-sweeps noise-search datasheet clean
+.PHONY: all rtl sar-tb sar-flow layout lumped layout-png python-packages test pytest signoff demo crossed search-mismatch conv-phases model-1ghz search-sweeps noise-search datasheet clean
 
 all: rtl
 
@@ -95,6 +95,16 @@ search-mismatch: rtl lumped python-packages
 	$(SIGNOFF) sim records/search_mismatch.toml search --corner ss_cold --at range=0,1 --samples 10 -j $(JOBS) \
 	  2>&1 | tee build/records/search_mismatch.log
 	$(PYTHON) -m bilharm.record build/signoff/search_mismatch.sim.search/spec/search | tee build/records/search_mismatch.rst
+
+# the conversion at ss_hot with the LO's start moved through one spacing of its
+# edges in the drive cycle (0.476 ns at 0.1 GHz, each run adding its own start
+# a quarter LO period later and lo_delay 0), and three starts at 2 GHz; a record outside CI
+conv-phases: rtl layout lumped python-packages
+	mkdir -p build/records
+	{ $(SIGNOFF) sim $(CONFIG) conv --corner ss_hot --at fdrive=1e8 --at range=0,1 \
+	    --at lo_delay=5e-11,1.5e-10,2.5e-10,3.5e-10,4.5e-10 -j $(JOBS); \
+	  $(SIGNOFF) sim $(CONFIG) conv --corner ss_hot --at fdrive=2e9 --at range=0,1 \
+	    --at lo_delay=0,1.25e-10,2.5e-10 -j $(JOBS); } 2>&1 | tee build/records/conv_phases.log
 
 # datasheet tables and plots from a whole run, with a schematic run (signoff sim
 # --schematic) beside it when SCHEMATIC names its folder. A run outside its own

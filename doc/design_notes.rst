@@ -29,6 +29,52 @@ relative to the 0.8 kohm input resistors cost conversion gain, so R_f went from
 8 to 10 kohm (gain 12.5) with 0.16 pF across it for the same 100 MHz pole, and
 the level-shift shunts from 11.2 to 14 kohm to keep the summing nodes at 0.35 V.
 
+**Third-harmonic ratio above -9 dB with the LO's edges on the drive's.** At a
+0.1 GHz drive and a 5 MHz offset the LO's edges fall at only 20 places in a
+drive cycle, 0.476 ns apart. ``conv`` ran two start phases a quarter LO period
+apart. That is five of those spacings, so both runs put the edges at the same
+places, and none of them on a drive edge. With the LO's rising edges on the
+drive's (lo_delay 0) h3_ratio read -8.92 dB at ss_hot in range 1, against
+-9.13 dB at the bench's two phases, and -8.92 dB again with the LO's rising
+edges on the drive's falling ones (lo_delay 5 ns). ``conv`` now runs lo_delay 0
+as a third window at every corner.
+
+Dev decks at ss_hot in range 1 (the conv deck's code 8 and sensor at eps 40)
+replaced one part at a time. Each reads lo_delay 0, then 0.1 ns:
+
+- an ideal LO with 12 ps edges, -8.98 and -9.15 dB;
+- the LO buffer's last two stages twice as wide, -9.15 and -9.06 dB, so the
+  worst start phase moved and the level stayed;
+- an ideal amplifier (R_f and C_f around a differential gain of 10,000),
+  -9.55 and -9.75 dB, and the same with 0.55 pF added on each summing node;
+- the real amplifier with 1 pF between the summing nodes, -8.58 dB, and with
+  10 pF, -7.75 and -7.96 dB, the fundamental's gain 0.3 and 0.7 dB higher.
+
+The start phase moves the ratio by about 0.2 dB with any amplifier, and the
+real amplifier lifts it by about 0.6 dB at this corner. With the LO running,
+the summing nodes are far from a virtual ground near the LO frequency and its
+harmonics, where the amplifier has little loop gain, and the input pair's
+0.5 pF gate is most of their load. The plan held that capacitance after R_in
+leaves the ratios alone. It does so only behind an ideal amplifier, and here
+more of it lifted the ratio. ``ifamp_stab`` drives the mixer's input from a
+voltage source, which R_in's 1 kohm damps, so it never showed the rise. The
+feedback capacitor sets the summing nodes' impedance above the loop's
+bandwidth. At lo_delay 0 it read -9.21 dB with 0.18 pF, -9.33 dB with
+0.20 pF, -9.46 dB with 0.22 pF and -9.96 dB with 0.30 pF. A half-width input
+pair read -9.14 dB and the pair at 0.13 um -9.02 dB, and both cost offset.
+
+C_f went from 0.13 to 0.22 pF (a 58 MHz pole). On its own it failed, because
+its 2 to 3 deg more lag at 5 MHz moved the strobe off the capacitive peak:
+``search`` at ss_cold and ss_hot in range 1 read comp_zero 0.729 and
+0.728 fF against 0.628 and 0.622 fF before, with the strobe 3.2 and 3.7 deg
+off against 0.5 and 0.3 deg. The comparator's low-pass then went from 23.6 to
+21.0 kohm (8.4 to 9.5 MHz), 3 deg less lag at 5 MHz, which gives the strobe
+back its place: comp_zero 0.615 and 0.611 fF, the strobe 0.1 and 0.6 deg off,
+and with the LO shifted 0.569 and 0.688 fF against 0.571 and 0.721 fF. The
+decision noise changed by +1.4 % at most over every corner and range
+(``noise``, 1.035 to 1.571 fF against 1.024 to 1.569 fF), and the offset's
+path is DC, which neither part touches.
+
 Trim bank
 ---------
 

@@ -597,3 +597,9 @@ Cases from later runs
      - minor
      - The datasheet names the clock drive and the residual's miss.
      - Datasheet text.
+   * - DR54
+     - ``conv``'s two LO phases at 0.1 GHz put no LO edge on a drive edge.
+       One that did read h3_ratio -8.92 dB at ss_hot.
+     - major
+     - C_f 0.22 pF, comparator low-pass 9.5 MHz.
+     - ``conv`` at lo_delay 0; ``make conv-phases``.

@@ -2,12 +2,13 @@
 .subckt comparator inp inn clk out vdd vss
 
 * input low-pass
-* Its lag at 5 MHz, 31 deg, is part of the strobe timing: with it, nine half
-* cycles after the registered beat put the strobe within 4 deg of the peak.
-xrp inp inp_f vss rppd w=0.5u l=46u b=0                     $ 23.6 kohm at tt
-xrn inn inn_f vss rppd w=0.5u l=46u b=0                     $ 23.6 kohm at tt
-xcp inp_f vss cap_cmim w=23u l=23u                          $ 0.8 pF, 8.4 MHz corner
-xcn inn_f vss cap_cmim w=23u l=23u                          $ 0.8 pF, 8.4 MHz corner
+* Its lag at 5 MHz, 28 deg, adds to the IF amplifier's 5 deg in the strobe
+* timing: with both, nine half cycles after the registered beat put the strobe
+* on the capacitive peak. A change of either lag moves the strobe with it.
+xrp inp inp_f vss rppd w=0.5u l=41u b=0                     $ 21 kohm at tt
+xrn inn inn_f vss rppd w=0.5u l=41u b=0                     $ 21 kohm at tt
+xcp inp_f vss cap_cmim w=23u l=23u                          $ 0.8 pF, 9.5 MHz corner
+xcn inn_f vss cap_cmim w=23u l=23u                          $ 0.8 pF, 9.5 MHz corner
 
 * StrongARM latch
 xmtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4      $ low drop at ss_cold

@@ -3,11 +3,13 @@
 
 * feedback network
 * The inputs are the summing nodes. The 0.8 kohm input resistors sit in the
-* mixer, ahead of its switches.
+* mixer, ahead of its switches. With the LO running the mixer leaves the input
+* pair's 0.5 pF as most of the summing node's load, and a smaller feedback
+* capacitor lets the loop's gain rise from 5 to 15 MHz at the slow corners.
 xrfp outn inp vss rsil w=0.5u l=909u                 $ 12.5 kohm, gain 15.6
 xrfn outp inn vss rsil w=0.5u l=909u                 $ 12.5 kohm, gain 15.6
-xcfp outn inp cap_cmim w=9.2u l=9.2u                 $ 0.13 pF, 100 MHz pole
-xcfn outp inn cap_cmim w=9.2u l=9.2u                 $ 0.13 pF, 100 MHz pole
+xcfp outn inp cap_cmim w=12u l=12u                   $ 0.22 pF, 58 MHz pole
+xcfn outp inn cap_cmim w=12u l=12u                   $ 0.22 pF, 58 MHz pole
 
 * level shift
 * The summing nodes sit at 0.53 of the output common mode, a ratio of like

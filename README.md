@@ -103,8 +103,8 @@ where SCHEMATIC= names one.
 | trim_bank | ref floor t0 t1 t2 t3 t4 t5 round range vdd vss | Binary bank of 2.54 fF unit cells on 0.6 um bottom-plate switches, a second set and 26 fixed units for range 1, half-step elements for round, and on floor a replica of every element with its switch off |
 | mixer | rfp rfn lop lon ifp ifn vss | 0.8 kohm input resistors ahead of a 16 um NMOS quad, whose IF side is the amplifier's summing nodes |
 | lo_buffer | clk lop lon vdd vss | The drive buffer's topology, sized for the quad's gates |
-| if_amp | inp inn outp outn vdd vss | Fully differential two-stage Miller amplifier, R_f 12.5 kohm with 0.13 pF, continuous-time CMFB, constant-gm bias with start-up |
-| comparator | inp inn clk out vdd vss | 24 kohm and 0.8 pF low-pass at 8.4 MHz, StrongARM latch and SR latch |
+| if_amp | inp inn outp outn vdd vss | Fully differential two-stage Miller amplifier, R_f 12.5 kohm with 0.22 pF, continuous-time CMFB, constant-gm bias with start-up |
+| comparator | inp inn clk out vdd vss | 21 kohm and 0.8 pF low-pass at 9.5 MHz, StrongARM latch and SR latch |
 
 ip/bilharm.sp wires the seven cells with estimated wire loads, and floor to
 sense. rtl/balance_search.sv is the search logic, which runs inside ngspice
@@ -148,6 +148,7 @@ doc/records.rst:
 
     make crossed            # each block's shortest bench at six crossed corners
     make search-mismatch    # the whole search on 10 mismatch samples a range at ss_cold
+    make conv-phases        # the harmonic ratios at ss_hot over the LO's start phase, 0.1 and 2 GHz
     make -j search-sweeps   # the search on the model at each corner: ends, beyond them, carries
     make noise-search RUN=build/signoff   # 1,000 searches on the model with offset and noise
     make model-1ghz         # the model against the transistors at a 1 GHz drive, tt, range 1
