@@ -67,13 +67,21 @@ C_f went from 0.13 to 0.22 pF (a 58 MHz pole). On its own it failed, because
 its 2 to 3 deg more lag at 5 MHz moved the strobe off the capacitive peak:
 ``search`` at ss_cold and ss_hot in range 1 read comp_zero 0.729 and
 0.728 fF against 0.628 and 0.622 fF before, with the strobe 3.2 and 3.7 deg
-off against 0.5 and 0.3 deg. The comparator's low-pass then went from 23.6 to
-21.0 kohm (8.4 to 9.5 MHz), 3 deg less lag at 5 MHz, which gives the strobe
-back its place: comp_zero 0.615 and 0.611 fF, the strobe 0.1 and 0.6 deg off,
-and with the LO shifted 0.569 and 0.688 fF against 0.571 and 0.721 fF. The
-decision noise changed by +1.4 % at most over every corner and range
-(``noise``, 1.035 to 1.571 fF against 1.024 to 1.569 fF), and the offset's
-path is DC, which neither part touches.
+off against 0.5 and 0.3 deg. The comparator's low-pass then went from 8.4 to
+9.5 MHz, 3 deg less lag at 5 MHz, which gives the strobe back its place. It
+first took a 21.0 kohm resistor (23.6 kohm before): comp_zero read 0.615 and
+0.611 fF, the strobe 0.1 and 0.6 deg off, and with the LO shifted 0.569 and
+0.688 fF against 0.571 and 0.721 fF. The decision noise changed by +1.4 % at
+most over every corner and range (``noise``, 1.035 to 1.571 fF against 1.024
+to 1.569 fF). But the model bench's IF chain deck then met a singular matrix
+at the IF amplifier's common-mode reference divider during gmin stepping at
+ss_cold, which its characterisation refuses. The resistor stays at 23.6 kohm
+and the capacitor went from 0.8 to 0.71 pF for the same corner. With it
+``search`` at ss_cold and ss_hot in range 1 reads comp_zero 0.615 and
+0.611 fF, ``search_shifted`` 0.569 and 0.688 fF, and the model bench passes
+at every corner. The model's fit of the IF amplifier shows the damping: its
+pole pair's Q went from 0.79 to 0.56 at tt and from 0.68 to 0.49 at ss_hot.
+The offset's path is DC, which neither part touches.
 
 Trim bank
 ---------

@@ -5,10 +5,10 @@
 * Its lag at 5 MHz, 28 deg, adds to the IF amplifier's 5 deg in the strobe
 * timing: with both, nine half cycles after the registered beat put the strobe
 * on the capacitive peak. A change of either lag moves the strobe with it.
-xrp inp inp_f vss rppd w=0.5u l=41u b=0                     $ 21 kohm at tt
-xrn inn inn_f vss rppd w=0.5u l=41u b=0                     $ 21 kohm at tt
-xcp inp_f vss cap_cmim w=23u l=23u                          $ 0.8 pF, 9.5 MHz corner
-xcn inn_f vss cap_cmim w=23u l=23u                          $ 0.8 pF, 9.5 MHz corner
+xrp inp inp_f vss rppd w=0.5u l=46u b=0                     $ 23.6 kohm at tt
+xrn inn inn_f vss rppd w=0.5u l=46u b=0                     $ 23.6 kohm at tt
+xcp inp_f vss cap_cmim w=21.7u l=21.7u                      $ 0.71 pF, 9.5 MHz corner
+xcn inn_f vss cap_cmim w=21.7u l=21.7u                      $ 0.71 pF, 9.5 MHz corner
 
 * StrongARM latch
 xmtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4      $ low drop at ss_cold

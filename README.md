@@ -104,7 +104,7 @@ where SCHEMATIC= names one.
 | mixer | rfp rfn lop lon ifp ifn vss | 0.8 kohm input resistors ahead of a 16 um NMOS quad, whose IF side is the amplifier's summing nodes |
 | lo_buffer | clk lop lon vdd vss | The drive buffer's topology, sized for the quad's gates |
 | if_amp | inp inn outp outn vdd vss | Fully differential two-stage Miller amplifier, R_f 12.5 kohm with 0.22 pF, continuous-time CMFB, constant-gm bias with start-up |
-| comparator | inp inn clk out vdd vss | 21 kohm and 0.8 pF low-pass at 9.5 MHz, StrongARM latch and SR latch |
+| comparator | inp inn clk out vdd vss | 24 kohm and 0.71 pF low-pass at 9.5 MHz, StrongARM latch and SR latch |
 
 ip/bilharm.sp wires the seven cells with estimated wire loads, and floor to
 sense. rtl/balance_search.sv is the search logic, which runs inside ngspice
