@@ -42,7 +42,14 @@ def window(time, values, start, length):
     time, values = np.asarray(time, float), np.asarray(values, float)
     if time.shape != values.shape or time.size < 2:
         raise MeasurementError("time and values differ in length or hold under two points")
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time does not rise")
+
+    # wrdata prints time to ten digits, so simulator steps shorter than that can
+    # share one stamp; the last value at a stamp stands for all of them
+    distinct = np.append(np.diff(time) > 0, True)
+    time, values = time[distinct], values[distinct]
+    if time.size < 2:
         raise MeasurementError("time does not rise")
     stop = start + length
     if time[0] > start or time[-1] < stop - length * 1e-9:

@@ -55,6 +55,22 @@ def test_phasor_refuses_window_outside_run():
 def test_phasor_refuses_falling_time():
     with pytest.raises(MeasurementError, match="does not rise"):
         measure.phasor([0, 2e-7, 1e-7, 3e-7], [0, 0, 0, 0], 5e6, 0, WINDOW)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        measure.phasor([1e-7, 1e-7, 1e-7], [0, 1, 2], 5e6, 0, WINDOW)
+
+
+def test_phasor_takes_repeated_time_stamps():
+    time = uneven_time(300e-9, 20e-12)
+    values = 0.3 * np.cos(2 * np.pi * 15e6 * time - 0.7)
+    clean = measure.phasor(time, values, 15e6, 50e-9, WINDOW)
+    # three stamps of one printed instant inside the window, as wrdata leaves them
+    where = np.searchsorted(time, 120.5e-9)
+    repeated = np.insert(time, where, [time[where]] * 2)
+    repeated_values = np.insert(values, where, [values[where]] * 2)
+    found = measure.phasor(repeated, repeated_values, 15e6, 50e-9, WINDOW)
+    assert np.isfinite(found)
+    assert abs(found - clean) < 1e-9
+    assert abs(found - 0.3 * np.exp(-0.7j)) < 1e-4
 
 
 # conversion
