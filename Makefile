@@ -96,14 +96,15 @@ search-mismatch: rtl lumped python-packages
 	  2>&1 | tee build/records/search_mismatch.log
 	$(PYTHON) -m bilharm.record build/signoff/search_mismatch.sim.search/spec/search | tee build/records/search_mismatch.rst
 
-# the conversion at ss_hot with the LO's start moved through one spacing of its
-# edges in the drive cycle (0.476 ns at 0.1 GHz, each run adding its own start
-# a quarter LO period later and lo_delay 0), and three starts at 2 GHz; a record outside CI
+# the conversion with the LO's start moved through one spacing of its edges in
+# the drive cycle at 0.1 GHz (0.476 ns, each run adding its own start a quarter
+# LO period later and lo_delay 0), at ss_hot, and three starts at 2 GHz at
+# ss_hot and ss_cold, the corners nearest the -9 dB bound; a record outside CI
 conv-phases: rtl layout lumped python-packages
 	mkdir -p build/records
 	{ $(SIGNOFF) sim $(CONFIG) conv --corner ss_hot --at fdrive=1e8 --at range=0,1 \
 	    --at lo_delay=5e-11,1.5e-10,2.5e-10,3.5e-10,4.5e-10 -j $(JOBS); \
-	  $(SIGNOFF) sim $(CONFIG) conv --corner ss_hot --at fdrive=2e9 --at range=0,1 \
+	  $(SIGNOFF) sim $(CONFIG) conv --corner ss_hot,ss_cold --at fdrive=2e9 --at range=0,1 \
 	    --at lo_delay=0,1.25e-10,2.5e-10 -j $(JOBS); } 2>&1 | tee build/records/conv_phases.log
 
 # datasheet tables and plots from a whole run, with a schematic run (signoff sim

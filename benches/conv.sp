@@ -47,7 +47,7 @@ echo "conv_window 0 $&settle_value"
 
 * At 0.1 GHz, the stray tone, a second LO start phase a quarter period later,
 * and a third with the LO's rising edges on the drive's. The LO edges visit
-* only 20 places in a drive cycle there, and the ratio is worst where one of
+* only 21 places in a drive cycle there, and the ratio is worst where one of
 * them falls on a drive edge.
 if fdrive_value lt 5e8
   echo "stray_window 0 $&settle_value"

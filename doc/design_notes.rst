@@ -30,7 +30,7 @@ relative to the 0.8 kohm input resistors cost conversion gain, so R_f went from
 the level-shift shunts from 11.2 to 14 kohm to keep the summing nodes at 0.35 V.
 
 **Third-harmonic ratio above -9 dB with the LO's edges on the drive's.** At a
-0.1 GHz drive and a 5 MHz offset the LO's edges fall at only 20 places in a
+0.1 GHz drive and a 5 MHz offset the LO's edges fall at only 21 places in a
 drive cycle, 0.476 ns apart. ``conv`` ran two start phases a quarter LO period
 apart. That is five of those spacings, so both runs put the edges at the same
 places, and none of them on a drive edge. With the LO's rising edges on the
@@ -69,19 +69,21 @@ its 2 to 3 deg more lag at 5 MHz moved the strobe off the capacitive peak:
 0.728 fF against 0.628 and 0.622 fF before, with the strobe 3.2 and 3.7 deg
 off against 0.5 and 0.3 deg. The comparator's low-pass then went from 8.4 to
 9.5 MHz, 3 deg less lag at 5 MHz, which gives the strobe back its place. It
-first took a 21.0 kohm resistor (23.6 kohm before): comp_zero read 0.615 and
-0.611 fF, the strobe 0.1 and 0.6 deg off, and with the LO shifted 0.569 and
-0.688 fF against 0.571 and 0.721 fF. The decision noise changed by +1.4 % at
-most over every corner and range (``noise``, 1.035 to 1.571 fF against 1.024
-to 1.569 fF). But the model bench's IF chain deck then met a singular matrix
-at the IF amplifier's common-mode reference divider during gmin stepping at
-ss_cold, which its characterisation refuses. The resistor stays at 23.6 kohm
-and the capacitor went from 0.8 to 0.71 pF for the same corner. With it
-``search`` at ss_cold and ss_hot in range 1 reads comp_zero 0.615 and
-0.611 fF, ``search_shifted`` 0.569 and 0.688 fF, and the model bench passes
-at every corner. The model's fit of the IF amplifier shows the damping: its
-pole pair's Q went from 0.79 to 0.56 at tt and from 0.68 to 0.49 at ss_hot.
-The offset's path is DC, which neither part touches.
+first took a 21.0 kohm resistor (23.6 kohm before), which read the same
+search figures, but the model bench's IF chain deck then met a singular
+matrix at the IF amplifier's common-mode reference divider during gmin
+stepping at ss_cold, which its characterisation refuses. The resistor stays
+at 23.6 kohm and the capacitor went from 0.8 to 0.71 pF for the same corner.
+``search`` at ss_cold and ss_hot in range 1 then reads comp_zero 0.615 and
+0.611 fF with the strobe 0.1 and 0.5 deg off, ``search_shifted`` 0.569 and
+0.688 fF against 0.571 and 0.721 fF, and the decision noise moved by +2.0 %
+at most over every corner and range (``noise``, 1.042 to 1.582 fF against
+1.024 to 1.569 fF). The model bench passes at every corner, and its fit of
+the IF amplifier shows the damping: the pole pair's Q went from 0.79 to 0.56
+at tt and from 0.68 to 0.49 at ss_hot. The offset rows read 3 sigma of 79.3
+and 106.6 fF (30 samples at ss_cold, whole run of 4906e22) against 75 and
+101 fF before, 6 % more. The offset bench strobes the latch through the
+filter, so its smaller capacitor may show there, but that was not run down.
 
 Trim bank
 ---------

@@ -27,10 +27,10 @@ high, at_limit low and the residual within 4 %. Beyond the bank's ends, at_limit
 must rise with the code at 0 or 63, and at a boundary the code must land on
 the side the sensor is on.
 
-Run on the model after commit ef95f93, with the noise generator described
-below (parameter files of the ``model`` bench runs on ab031dd), all 96 cases
-pass. The largest residual inside the bank is 1.90 % (ss_cold, range 0, 10 %
-below air). In range 0 the bank reaches far below air (code 0 balances near 2
+Run on the model at commit 4906e22, with the noise generator described below
+and the parameter files that the ``model`` bench made for that commit, all 96
+cases pass. The largest residual inside the bank is 1.89 % (ss_cold, range 0,
+10 % below air). In range 0 the bank reaches far below air (code 0 balances near 2
 fF at tt), so the case two steps below the bank's bottom has a negative sensor
 capacitance. It checks the logic's at_limit only, and no sensor can reach it.
 
@@ -61,6 +61,26 @@ the costs that the pending offset and decision-noise rows stand for
 (doc/decision_path.rst).
 
 .. include:: records_noise.rst
+
+Conversion over the LO's start phase
+------------------------------------
+
+At a 0.1 GHz drive and a 5 MHz offset the LO's edges fall at only 21 places
+in a drive cycle, 0.476 ns apart, so the harmonic ratios depend on where the
+LO starts. ``make conv-phases`` runs ``conv`` at ss_hot, the corner nearest
+the third-harmonic row's -9 dB bound, in both ranges. At 0.1 GHz the start
+(lo_delay) steps through one spacing, 0.05 to 0.45 ns in 0.1 ns steps, and
+each run adds its own start a quarter LO period later and lo_delay 0, as the
+bench does. At 2 GHz the LO's edges sweep the drive cycle in 1.25 ps steps,
+and three starts are run (0, 0.125 and 0.25 ns).
+
+Run on commit 4906e22 (extracted bridge and mixer, other cells schematic),
+every window meets the third-harmonic row. At 0.1 GHz h3_ratio spans -9.684
+to -9.441 dB, worst at lo_delay 0.45 ns in range 1, 0.026 ns short of the
+next start that puts the LO's edges on the drive's. At 2 GHz it spans -10.34
+to -10.50 dB at ss_hot and -9.76 to -9.97 dB at ss_cold, and the three starts
+differ by 0.16 dB at most. The 2 GHz runs at ss_cold were made by the same
+``signoff sim`` command on its own, after the rest of the target had run.
 
 Earlier records
 ---------------
