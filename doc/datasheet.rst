@@ -150,9 +150,8 @@ and is labelled as one, because ngspice has no periodic noise analysis.
 
 A status is signoff's own verdict on the row. "pass" is met, "open" is missed
 and listed in signoff/pending, "fail" is missed and not listed, and "not run"
-is a row that the run did not print. The schematic run ran the analog benches
-alone, so the model, logic and flow rows read "not run" in its table. A stretch row gates nothing. Each row not
-met is listed below its table with its worst figure, and signoff/pending
+is a row that the run did not print. A stretch row gates nothing. Each row
+not met is listed below its table with its worst figure, and signoff/pending
 gives the reason under the key named there.
 
 The residual rows run at corners without mismatch. On a chip with mismatch
@@ -177,8 +176,7 @@ Every plot below is made by ``make datasheet`` from the runs named above.
    hollow). The sign-off run simulates 0.1 and 2 GHz only, so each line joins
    two points and shows nothing between them. The fifth-harmonic row is held
    at 2 GHz and tt alone. Dotted lines are the limits. Extracted bridge and
-   mixer, other cells schematic. Large grey markers, where present, are the
-   schematic run's points.
+   mixer, other cells schematic.
 
 .. figure:: datasheet_conditions.png
 

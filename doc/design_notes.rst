@@ -61,7 +61,8 @@ voltage source, which R_in's 1 kohm damps, so it never showed the rise. The
 feedback capacitor sets the summing nodes' impedance above the loop's
 bandwidth. At lo_delay 0 it read -9.21 dB with 0.18 pF, -9.33 dB with
 0.20 pF, -9.46 dB with 0.22 pF and -9.96 dB with 0.30 pF. A half-width input
-pair read -9.14 dB and the pair at 0.13 um -9.02 dB, and both cost offset.
+pair read -9.14 dB and the pair at 0.13 um -9.02 dB, and both shrink the
+pair's area, which sets its offset.
 
 C_f went from 0.13 to 0.22 pF (a 58 MHz pole). On its own it failed, because
 its 2 to 3 deg more lag at 5 MHz moved the strobe off the capacitive peak:
@@ -84,6 +85,10 @@ at tt and from 0.68 to 0.49 at ss_hot. The offset rows read 3 sigma of 79.3
 and 106.6 fF (30 samples at ss_cold, whole run of 4906e22) against 75 and
 101 fF before, 6 % more. The offset bench strobes the latch through the
 filter, so its smaller capacitor may show there, but that was not run down.
+In the whole run of 4906e22 h3_ratio reads -9.46 to -9.93 dB at 0.1 GHz over
+every corner, range and the bench's three start phases, worst at ss_hot in
+range 1 with lo_delay 0, and -9.61 to -10.31 dB at 2 GHz. ``make
+conv-phases`` (doc/records.rst) holds it over the LO's start phase.
 
 Trim bank
 ---------

@@ -189,9 +189,10 @@ residual of 1.82 %, a strobe phase error of 1.47 deg and no code shift for
 ``at_limit`` low. comp_zero read 0.196 fF against 0.1 fF, which stands in
 ``signoff/pending`` with the decision path.
 
-The whole run of 3ff89d1 ran both search benches at every corner with the
-new logic. Every search finished, and the worst strobe phase error is 5.1 deg
-(5.2 deg with the LO shifted) at ff_cold in range 1, against 2.5 deg before the
+The whole run of 4906e22 ran both search benches at every corner with this
+logic. Every search finished, and the worst strobe phase error is 5.6 deg
+(5.6 deg with the LO shifted) at ff_cold in range 1, against 2.5 deg before the
 latency went in. The bench delays the strobe by the slow corner's 1.47 ns at
 every corner, which is 0.87 ns (1.6 deg) later than the fast corner's 0.60 ns,
-so ff_cold is read with that much to spare. The worst residual is 2.42 %.
+so ff_cold is read with that much to spare. The worst residual is 2.42 %
+(2.45 % with the LO shifted).

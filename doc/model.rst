@@ -195,52 +195,48 @@ between -0.4 dB (a rise that the third-harmonic ratio's -9 dB bound leaves at
 Results
 -------
 
-The model bench at every corner and range, each a single
-``signoff sim signoff/bilharm.toml model --corner C --at range=R`` on commit
-ab031dd. The model's caching of its harmonics came after (bf15eb3) and changes
-none of these figures: tt in range 0 read 1.097 % again there, and the model
-rerun alone against the other seven transistor runs gave the same figures. The transistor side is the schematic with the bridge and mixer
+The model bench at every corner and range in the whole run of commit
+4906e22. The transistor side is the schematic with the bridge and mixer
 extracted. Amplitudes are the in-phase IF fundamental at the first and last
 sensor values, transistors and model.
 
-=========  =====  ==================  ==================  ==============  ==========
-Corner     Range  Air (mV), T / M     Full (mV), T / M    if_error_pct    CPU (min)
-=========  =====  ==================  ==================  ==============  ==========
-tt         0      -8.53 / -8.65       10.12 / 10.11       1.10            3.8
-tt         1      -35.15 / -35.22     9.19 / 9.27         0.23            4.0
-ss_cold    0      -9.77 / -9.66       7.26 / 7.23         1.16            4.4
-ss_cold    1      -37.31 / -37.01     3.81 / 3.81         0.82            4.3
-ss_hot     0      -12.64 / -12.80     9.70 / 9.77         1.28            3.3
-ss_hot     1      -48.74 / -49.14     5.22 / 5.39         0.82            3.2
-ff_cold    0      -5.10 / -5.19       9.65 / 9.58         0.87            3.2
-ff_cold    1      -23.22 / -23.12     11.13 / 11.10       0.41            3.3
-=========  =====  ==================  ==================  ==============  ==========
+=========  =====  ==================  ==================  ==============
+Corner     Range  Air (mV), T / M     Full (mV), T / M    if_error_pct
+=========  =====  ==================  ==================  ==============
+tt         0      -8.51 / -8.62       10.09 / 10.09       1.10
+tt         1      -35.05 / -35.14     9.17 / 9.25         0.23
+ss_cold    0      -9.75 / -9.63       7.24 / 7.21         1.21
+ss_cold    1      -37.22 / -36.91     3.80 / 3.81         0.84
+ss_hot     0      -12.58 / -12.71     9.66 / 9.71         1.05
+ss_hot     1      -48.50 / -48.81     5.20 / 5.36         0.63
+ff_cold    0      -5.09 / -5.18       9.63 / 9.57         0.95
+ff_cold    1      -23.16 / -23.11     11.11 / 11.10       0.23
+=========  =====  ==================  ==================  ==============
 
-``debye`` at tt (``signoff sim signoff/bilharm.toml debye --corner tt``,
-model only, bf15eb3) recovered eps_s 25.070, eps_inf 4.260 and tau
-143.30 ps, a param_error_pct of 9e-5 %.
+``debye`` at tt in the same run, model only, recovered eps_s 25.070, eps_inf
+4.260 and tau 143.30 ps, a param_error_pct of 1.0e-4 %.
 
-``model_ifamp`` at each corner (model from the schematic amplifier), on
-commits 313a792 and bf15eb3 alike:
+``model_ifamp`` at each corner (model from the schematic amplifier), in the
+same run:
 
 =========  =========  ==========  ==========  ==========  ==========
 Corner     5 MHz      15 MHz      25 MHz      Droop 15    Droop 25
 =========  =========  ==========  ==========  ==========  ==========
-tt         22.95 dB   22.99 dB    23.06 dB    -0.04 dB    -0.11 dB
-ss_cold    22.46 dB   22.53 dB    22.63 dB    -0.06 dB    -0.17 dB
-ss_hot     22.77 dB   22.72 dB    22.57 dB    0.05 dB     0.19 dB
-ff_cold    22.96 dB   23.01 dB    23.11 dB    -0.05 dB    -0.15 dB
+tt         22.92 dB   22.77 dB    22.47 dB    0.15 dB     0.45 dB
+ss_cold    22.43 dB   22.28 dB    21.95 dB    0.16 dB     0.48 dB
+ss_hot     22.71 dB   22.25 dB    21.41 dB    0.46 dB     1.30 dB
+ff_cold    22.95 dB   22.92 dB    22.84 dB    0.03 dB     0.11 dB
 =========  =========  ==========  ==========  ==========  ==========
 
-The transimpedance rises slightly to 25 MHz at three corners (a pole pair with
-Q about 0.8), so the design has no droop to speak of, where the architecture
-budgeted about 1 dB. ifamp_stab's voltage gain from the bridge output droops
-instead, because the mixer's input impedance seen from there rises with
-frequency. With the planted fault (feedback capacitors ten times too large)
-the same bench at tt read 21.98, 17.85 and 14.36 dB, a droop of 4.13 dB at
-15 MHz, and the ifamp_droop row failed, while the model bench at tt in range 0
-still read 0.89 %, because the model follows the amplifier as patched. Both
-runs were made on a patched copy of the tree.
+The transimpedance's pole pair fits with Q 0.49 to 0.56 at the four corners
+with the 0.22 pF feedback capacitor, so the droop stays inside the 1.5 dB
+budgeted at 25 MHz at ss_hot. With 0.13 pF the pair's Q was 0.68 to 0.79 and
+the gain rose slightly to 25 MHz, and with the LO running that rise lifted the
+third-harmonic ratio at 0.1 GHz toward its bound (doc/design_notes.rst).
+ifamp_stab's voltage gain from the bridge output droops more, because the
+mixer's input impedance seen from there rises with frequency. The planted
+fault (feedback capacitors ten times too large) failed the ifamp_droop row in
+the same run, as it must, because the model follows the amplifier as patched.
 
 What it leaves out
 ------------------

@@ -51,12 +51,12 @@ Icarus's ``$dist_normal`` from a small seed gives correlated successive draws
 for the first hundred or so (0.16 over the first 200 from seed 17). The same
 500 values then run with the noise alone.
 
-The inputs came from the whole run of 3ff89d1 (24.97 and 33.63 fF offset
-sigma, 1.05 and 1.40 fF rms noise), and the record ran on the model after
-commit ef95f93 with the generator above. With the offsets, which no
-cancellation removes yet, only 32 of 500 searches in range 0 and 80 of 500 in
-range 1 end within 4 %. With the noise alone, 470 of 500 in range 0 and all
-500 in range 1 end within 4 %, and the worst are 6.1 % and 3.0 %. These are
+The inputs came from the whole run of 4906e22 (26.43 and 35.53 fF offset
+sigma, 1.05 and 1.41 fF rms noise), and the record ran on the model at that
+commit with its parameter files. With the offsets, which no cancellation
+removes yet, only 30 of 500 searches in range 0 and 76 of 500 in range 1 end
+within 4 %. With the noise alone, 470 of 500 in range 0 and all 500 in range 1
+end within 4 %, and the worst are 6.1 % and 3.0 %. These are
 the costs that the pending offset and decision-noise rows stand for
 (doc/decision_path.rst).
 
@@ -79,8 +79,10 @@ every window meets the third-harmonic row. At 0.1 GHz h3_ratio spans -9.684
 to -9.441 dB, worst at lo_delay 0.45 ns in range 1, 0.026 ns short of the
 next start that puts the LO's edges on the drive's. At 2 GHz it spans -10.34
 to -10.50 dB at ss_hot and -9.76 to -9.97 dB at ss_cold, and the three starts
-differ by 0.16 dB at most. The 2 GHz runs at ss_cold were made by the same
-``signoff sim`` command on its own, after the rest of the target had run.
+differ by 0.16 dB at most. The bench's own start, 0.1 ns, read -9.61 dB at
+ss_cold in range 0 in the whole run of 4906e22, so the start moves the ratio
+at 2 GHz by up to 0.2 dB there. The 2 GHz runs at ss_cold were made by the
+same ``signoff sim`` command on its own, after the rest of the target had run.
 
 Earlier records
 ---------------

@@ -22,8 +22,8 @@ supply ripple reach both outputs alike and leave as common mode.
 
 ## Results
 
-The figures below come from one `.ci/run` (`make test`) on commit 3ff89d1 in a
-clean clone, on 2026-12-20, at the four corners of the specification: tt
+The figures below come from one `.ci/run` (`make test`) on commit COMMIT2 in a
+clean clone, on 2026-12-21, at the four corners of the specification: tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
 (1.32 V, -20 C), in both ranges. The bridge and the mixer are simulated from
 their extracted layouts. The trim bank is drawn, but the front end's benches
@@ -34,22 +34,22 @@ other cells are schematics. Noise figures are estimates from .noise.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion gain, bridge to IF, fundamental | at least 12 dB | 17.33 dB | ss_hot, 2 GHz, range 0 | extracted bridge and mixer | met |
-| Third to fundamental ratio | -13 to -9 dB | -9.13 dB | ss_hot, 0.1 GHz, range 1 | extracted bridge and mixer | met |
-| Fifth to fundamental ratio (stretch, tt) | -19 to -14 dB | -14.97 dB | tt, 2 GHz | extracted bridge and mixer | met |
+| Conversion gain, bridge to IF, fundamental | at least 12 dB | 17.26 dB | ss_hot, 2 GHz, ranges 0 and 1 | extracted bridge and mixer | met |
+| Third to fundamental ratio | -13 to -9 dB | -9.46 dB | ss_hot, 0.1 GHz, range 1, LO edges on the drive's | extracted bridge and mixer | met |
+| Fifth to fundamental ratio (stretch, tt) | -19 to -14 dB | -15.53 dB | tt, 2 GHz | extracted bridge and mixer | met |
 | Residual after the search | at most 4 % | 2.42 % | ss_hot, range 0 | schematic and extraction | met without mismatch, missed with it (offset rows pending) |
-| Residual with the LO half a drive cycle later | at most 4 % | 2.46 % | ss_hot, range 0 | schematic and extraction | met without mismatch, missed with it (offset rows pending) |
+| Residual with the LO half a drive cycle later | at most 4 % | 2.45 % | ss_hot, range 0 | schematic and extraction | met without mismatch, missed with it (offset rows pending) |
 | Untrimmed mismatch sigma, 30 samples | at most 2 fF | 1.56 fF | ss_cold, range 1 | schematic and extraction | met |
-| Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.62 nV/rtHz | ss_hot, range 0 | schematic and extraction | met |
+| Input-referred IF noise at 5 MHz (estimate) | at most 15 nV/rtHz | 12.61 nV/rtHz | ss_hot, range 0 | schematic and extraction | met |
 | Power, 1 GHz drive | at most 14 mW | 9.90 mW | tt, range 1 | schematic and extraction | met |
-| IF change for a sensor step, tt | at least 50 mV | 94.0 mV | tt, range 0 | schematic and extraction | met |
-| IF change for a sensor step | at least 50 mV | 78.9 mV | ss_cold, range 0 | schematic and extraction | met |
-| Differential phase margin | at least 60 deg | 67.5 deg | ff_cold (61.9 at crossed ss_bcs) | schematic | met |
-| Common-mode phase margin | at least 45 deg | 57.6 deg | ff_cold | schematic | met |
+| IF change for a sensor step, tt | at least 50 mV | 93.7 mV | tt, range 0 | schematic and extraction | met |
+| IF change for a sensor step | at least 50 mV | 78.5 mV | ss_cold, range 0 | schematic and extraction | met |
+| Differential phase margin | at least 60 deg | 86.2 deg | ff_cold (78.8 at crossed ss_bcs) | schematic | met |
+| Common-mode phase margin | at least 45 deg | 57.4 deg | ff_cold (60.7 at crossed ss_bcs) | schematic | met |
 | Bias after supply ramps | 0.9 to 1.1 | 1.000 | every corner | schematic | met |
 | Output common mode after ramps | 0.9 to 1.1 of vdd/2 | 0.978 to 1.020 | ss_cold, ff_cold | schematic | met |
-| Model's in-phase IF against the transistors, 0.1 GHz drive | at most 5 % | 1.28 % | ss_hot, range 0 | model against schematic and extraction | met |
-| Debye parameters recovered through the model (stretch, tt) | at most 5 % | 0.00009 % | tt | model | met |
+| Model's in-phase IF against the transistors, 0.1 GHz drive | at most 5 % | 1.21 % | ss_cold, range 0 | model against schematic and extraction | met |
+| Debye parameters recovered through the model (stretch, tt) | at most 5 % | 0.0001 % | tt | model | met |
 | Failed checks of the search logic's bench around the model | 0 | 0 | Icarus | RTL and model | met |
 | Unknown logic outputs after reset | 0 | 0 | Icarus | RTL | met |
 | Violations after routing, stock OpenROAD flow | 0 | 0 | 100 MHz | routed logic | met |
@@ -58,13 +58,13 @@ other cells are schematics. Noise figures are estimates from .noise.
 | Reach above full scale | at least 10 % of the span | 24.9 % | ff_cold, range 1 | schematic bank | met |
 | Half step, share of a step | 0.45 to 0.55 | 0.497 | ss_hot, range 1 | schematic bank | met |
 | Bank DNL at the major carries (drawn bank) | at most 0.05 step | 0.023 | ff_cold, range 1 | extracted bank | met |
-| Strobe from the capacitive peak | at most 10 deg | 5.1 deg, 5.2 deg with the LO shifted | ff_cold, range 1 | schematic and extraction | met |
-| Code shift for 1 uS of sensor loss | at most 1 | 1 | ss_hot, range 0 | schematic and extraction | met |
-| Stray IF tone, LO running at 0.1 GHz | at most 1 mV | 0.035 mV | ff_cold, range 1 | schematic and extraction | met |
-| IF gain at 5 over 15 MHz, through the model | -0.4 to 1.5 dB | -0.06 to 0.05 dB | ss_cold, ss_hot | model from the schematic amplifier | met |
-| Comparator input at balance | at most 0.1 fF | 0.63 fF (0.72 fF with the LO shifted) | ss_cold and ss_hot, range 1 | schematic and extraction | missed, pending |
-| Decision noise, rms (estimate) | at most 0.05 and 0.13 fF | 1.09 and 1.57 fF | ff_cold | schematic and extraction | missed, pending |
-| Decision offset, 3 sigma of 30 samples | at most 0.15 and 0.4 fF | 75 and 101 fF | ss_cold | schematic and extraction | missed, pending |
+| Strobe from the capacitive peak | at most 10 deg | 5.6 deg, 5.6 deg with the LO shifted | ff_cold, range 1 | schematic and extraction | met |
+| Code shift for 1 uS of sensor loss | at most 1 | 1 | ss_hot, ranges 0 and 1 | schematic and extraction | met |
+| Stray IF tone, LO running at 0.1 GHz | at most 1 mV | 0.025 mV | ff_cold, range 1 | schematic and extraction | met |
+| IF gain at 5 over 15 MHz, through the model | -0.4 to 1.5 dB | 0.03 to 0.46 dB | ff_cold, ss_hot | model from the schematic amplifier | met |
+| Comparator input at balance | at most 0.1 fF | 0.61 fF (0.69 fF with the LO shifted) | ss_cold and ss_hot, range 1 | schematic and extraction | missed, pending |
+| Decision noise, rms (estimate) | at most 0.05 and 0.13 fF | 1.09 and 1.58 fF | ff_cold | schematic and extraction | missed, pending |
+| Decision offset, 3 sigma of 30 samples | at most 0.15 and 0.4 fF | 79 and 107 fF | ss_cold | schematic and extraction | missed, pending |
 
 "Schematic and extraction" means the bridge and the mixer extracted and the
 other cells schematic, with the trim bank merged as described above. The
