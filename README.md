@@ -22,7 +22,7 @@ supply ripple reach both outputs alike and leave as common mode.
 
 ## Results
 
-The figures below come from one `.ci/run` (`make test`) on commit COMMIT2 in a
+The figures below come from one `.ci/run` (`make test`) on commit 2145885 in a
 clean clone, on 2026-12-21, at the four corners of the specification: tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
 (1.32 V, -20 C), in both ranges. The bridge and the mixer are simulated from
@@ -68,7 +68,7 @@ other cells are schematics. Noise figures are estimates from .noise.
 
 "Schematic and extraction" means the bridge and the mixer extracted and the
 other cells schematic, with the trim bank merged as described above. The
-whole run took 55 minutes on 8 cores and ended SIGNOFF OPEN: every row that
+whole run took 61 minutes on 8 cores and ended SIGNOFF OPEN: every row that
 missed stands in signoff/pending with its reason, the drawn cells and the
 crossed corners each ended SIGNOFF PASS, and the four planted faults of the
 front end (two in circuits, one in the logic, one in the bank's schematic and
