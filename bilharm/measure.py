@@ -42,20 +42,18 @@ def window(time, values, start, length):
     time, values = np.asarray(time, float), np.asarray(values, float)
     if time.shape != values.shape or time.size < 2:
         raise MeasurementError("time and values differ in length or hold under two points")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time does not rise")
-
-    # wrdata prints time to ten digits, so simulator steps shorter than that can
-    # share one stamp; the last value at a stamp stands for all of them
-    distinct = np.append(np.diff(time) > 0, True)
-    time, values = time[distinct], values[distinct]
-    if time.size < 2:
+    if np.any(np.diff(time) < 0) or time[-1] == time[0]:
         raise MeasurementError("time does not rise")
     stop = start + length
     if time[0] > start or time[-1] < stop - length * 1e-9:
         raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+
+    # wrdata prints time to ten digits, so simulator steps shorter than that can
+    # share one stamp. The points are kept, each repeat as a vertical step, and
+    # the window's ends are read from the last value at each stamp.
+    last = np.append(np.diff(time) > 0, True)
     inside = (time > start) & (time < stop)
-    ends = np.interp([start, stop], time, values)
+    ends = np.interp([start, stop], time[last], values[last])
     return np.concatenate([[start], time[inside], [stop]]), np.concatenate([[ends[0]], values[inside], [ends[1]]])
 
 
@@ -72,12 +70,21 @@ def phasor(time, values, frequency, start, length):
     time, values = window(time, values, start, length)
     omega = 2 * np.pi * frequency
     step = np.diff(time)
-    slope = np.diff(values) / step
-    early, late = np.exp(-1j * omega * time[:-1]), np.exp(-1j * omega * time[1:])
-    # segment by segment: integral of (v0 + slope (t - t0)) exp(-j omega t)
-    base = (late - early) / (-1j * omega)
-    ramp = step * late / (-1j * omega) - base / (-1j * omega)
-    return 2 / length * np.sum(values[:-1] * base + slope * ramp)
+    rise = np.diff(values)
+
+    # segment by segment, with x = -j omega h over a segment of length h:
+    # integral of (v0 + rise (t - t0) / h) exp(-j omega t) from t0 to t0 + h
+    #   = exp(-j omega t0) h (v0 (e^x - 1) / x + rise ((x - 1) e^x + 1) / x^2)
+    # Both fractions are taken from their series where x is small, because
+    # the closed forms cancel there; a stamp that the simulator's print
+    # repeats is a segment of zero length and adds nothing.
+    x = -1j * omega * step
+    small = np.abs(x) < 1e-3
+    safe = np.where(small, 1.0, x)
+    held = np.where(small, 1 + x / 2 + x**2 / 6, np.expm1(safe) / safe)
+    ramped = np.where(small, 0.5 + x / 3 + x**2 / 8, ((safe - 1) * np.exp(safe) + 1) / safe**2)
+    segments = np.exp(-1j * omega * time[:-1]) * step * (values[:-1] * held + rise * ramped)
+    return 2 / length * np.sum(segments)
 
 
 def conversion_gains(time, bridge, intermediate, fdrive, flo, start, length, harmonics=(1, 3, 5)):

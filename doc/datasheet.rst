@@ -33,8 +33,7 @@ through a kit buffer (sg13g2_buf_2) in every testbench, and comp leaves
 through one. drv_clk and lo_clk are not buffered. They are driven as in the
 testbenches, each from a 50 ohm source with 30 ps edges. Through a
 sg13g2_buf_2, drv_clk fails at a 2 GHz drive at ss_cold and ss_hot, where the
-buffer brings it to only 0.90 to 0.92 V, the drive buffer's first stage does
-not switch and nothing is converted.
+drive buffer's first stage does not switch and nothing is converted.
 
 .. list-table::
    :header-rows: 1

@@ -347,6 +347,17 @@ of two windows 260 ns apart, which is not a whole number of 200 ns beats, and a
 test with a known 20 mV change read 25.5 mV. Phasors are now referred to time
 zero, so any two windows compare directly.
 
+**A run refused for a repeated time stamp.** At ss_cold with a 2 GHz drive in
+range 1, conv's post refused its run with "time does not rise" (whole run of
+4906e22). wrdata prints time to ten digits, and three simulator steps near
+120.5 ns had printed as one stamp. Dropping the repeats would have drawn a
+step as a ramp over the point before it, and the closed form of a segment's
+integral cancels for segments far shorter than a period. Each segment is now
+summed from the series of its integral where it is short, so a repeated
+stamp is an exact vertical step, and time that falls is still refused. The
+post then read h3_ratio -9.857 dB there. The 184 posts of the whole run of
+2145885, rerun with the series, print exactly what they printed there.
+
 **Aliasing of sharp edges.** Resampling the transient on a uniform grid before
 an FFT aliased the edges of the switched waveforms, and an ideal mixer read
 -9.75 dB instead of -9.54 dB for the third harmonic. The phasor is now the exact

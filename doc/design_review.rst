@@ -591,15 +591,15 @@ Cases from later runs
      - Fix
      - Covered by
    * - DR53
-     - drv_clk through a sg13g2_buf_2 reaches 0.92 V at ss_hot, 2 GHz, so
-       nothing converts. The datasheet called the residual met, silent on
+     - drv_clk through a sg13g2_buf_2 leaves the drive buffer unswitched at
+       ss_hot, 2 GHz, so nothing converts. The datasheet called the residual met, silent on
        mismatch.
      - minor
      - The datasheet names the clock drive and the residual's miss.
      - Datasheet text.
    * - DR54
      - ``conv``'s two LO phases at 0.1 GHz put no LO edge on a drive edge.
-       One that did read h3_ratio -8.92 dB at ss_hot.
+       One that did read h3_ratio -8.92 dB at ss_hot (b2a64bb).
      - major
      - C_f 0.22 pF, comparator low-pass 9.5 MHz.
      - ``conv`` at lo_delay 0; ``make conv-phases``.

@@ -228,11 +228,12 @@ ss_hot     22.71 dB   22.25 dB    21.41 dB    0.46 dB     1.30 dB
 ff_cold    22.95 dB   22.92 dB    22.84 dB    0.03 dB     0.11 dB
 =========  =========  ==========  ==========  ==========  ==========
 
-The transimpedance's pole pair fits with Q 0.49 to 0.56 at the four corners
+The transimpedance's pole pair fits with Q 0.49 to 0.64 at the four corners
 with the 0.22 pF feedback capacitor, so the droop stays inside the 1.5 dB
-budgeted at 25 MHz at ss_hot. With 0.13 pF the pair's Q was 0.68 to 0.79 and
-the gain rose slightly to 25 MHz, and with the LO running that rise lifted the
-third-harmonic ratio at 0.1 GHz toward its bound (doc/design_notes.rst).
+budgeted at 25 MHz at ss_hot. With 0.13 pF the pair's Q was 0.68 to 0.91 and
+the gain rose slightly to 25 MHz. With the LO running the amplifier lifted the
+third-harmonic ratio at 0.1 GHz toward its bound by more than this rise shows,
+and the larger capacitor is the fix (doc/design_notes.rst).
 ifamp_stab's voltage gain from the bridge output droops more, because the
 mixer's input impedance seen from there rises with frequency. The planted
 fault (feedback capacitors ten times too large) failed the ifamp_droop row in

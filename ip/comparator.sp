@@ -4,7 +4,7 @@
 * input low-pass
 * Its lag at 5 MHz, 28 deg, adds to the IF amplifier's 5 deg in the strobe
 * timing: with both, nine half cycles after the registered beat put the strobe
-* on the capacitive peak. A change of either lag moves the strobe with it.
+* within 6 deg of the capacitive peak. A change of either lag moves the strobe.
 xrp inp inp_f vss rppd w=0.5u l=46u b=0                     $ 23.6 kohm at tt
 xrn inn inn_f vss rppd w=0.5u l=46u b=0                     $ 23.6 kohm at tt
 xcp inp_f vss cap_cmim w=21.7u l=21.7u                      $ 0.71 pF, 9.5 MHz corner

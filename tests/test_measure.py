@@ -73,6 +73,27 @@ def test_phasor_takes_repeated_time_stamps():
     assert abs(found - 0.3 * np.exp(-0.7j)) < 1e-4
 
 
+def step_phasor(edge, frequency, start, length, rising):
+    """Exact phasor of a unit step at edge over the window, rising (0 to 1) or falling (1 to 0)."""
+    omega = 2 * np.pi * frequency
+    after = 2 / length * (np.exp(-1j * omega * (start + length)) - np.exp(-1j * omega * edge)) / (-1j * omega)
+    return after if rising else -after
+
+
+def test_phasor_takes_a_repeated_stamp_as_a_vertical_step():
+    # a coarse 1 ns grid, so that a step drawn as a ramp over one point would show
+    time = np.arange(0, 301) * 1e-9
+    edge = 120e-9
+    where = int(np.searchsorted(time, edge))
+    stamped = np.insert(time, where, edge)
+    for rising in (True, False):
+        low, high = (0.0, 1.0) if rising else (1.0, 0.0)
+        values = np.where(stamped < edge, low, high)
+        values[where] = low
+        found = measure.phasor(stamped, values, 5e6, 50e-9, WINDOW)
+        assert abs(found - step_phasor(edge, 5e6, 50e-9, WINDOW, rising)) < 1e-9
+
+
 # conversion
 
 def square_mix(time, fdrive, flo, amplitudes):
